@@ -1,0 +1,28 @@
+# ============================================================================
+# Makefile
+# Build, tests and sign-off of faithcutoff
+# ============================================================================
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+.PHONY: all cosim test calibrate signoff clean
+
+all: cosim
+
+# ---------------------------------------------------------------- build
+cosim:
+	$(MAKE) -C rtl cosim
+
+# ---------------------------------------------------------------- checks
+test: cosim
+	python3 -m pytest -q tests
+
+# whole-circuit calibration, then edge and attenuation at the code found
+calibrate: cosim
+	signoff sim signoff/faithcutoff.toml system --corner $(CORNER)
+
+signoff: cosim
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

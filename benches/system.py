@@ -1,0 +1,150 @@
+# ============================================================================
+# system.py
+# Whole-circuit calibration, then AC and distortion at its code
+# ============================================================================
+import numpy as np
+
+import measure
+import spicedeck as sd
+
+COSIM = sd.ROOT / "build/cosim/tune_cosim.so"
+CAL_STOP_US = 76
+# after done the clock alone costs about 800 timepoints per microsecond
+IDLE_POINTS = 2500
+FILTER_CELLS = ("ladder",)
+
+
+def sources(vdd):
+    """Supply, bias current, and the 2 kohm differential source at vcm."""
+    return f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref ibias vss 10u
+rref ibias vss 10meg
+vin_cm icm 0 0.6
+rsp inp srcp 1k
+rsn inn srcn 1k
+cpp outp vss 0.5p
+cpn outn vss 0.5p
+"""
+
+
+def calibration(header, netlist, folder, vdd):
+    body = f"""
+.include {header}
+.include {netlist}
+.include {sd.STDCELLS}
+{sd.project_cells(*FILTER_CELLS, "faithcutoff")}
+.model tune_fsm_cosim d_cosim simulation="{COSIM}"
+{sources(vdd)}
+vsp srcp icm 0
+vsn srcn icm 0
+vclk clkg 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
+rclk clkg clk 100
+ven eng 0 pwl(0 0 0.2u 0 0.201u {vdd})
+ren eng en 100
+vstart startg 0 pwl(0 0 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0)
+rstart startg start 100
+xtop inp inn outp outn clk ibias en start c4 c3 c2 c1 c0 done vcm vdd vss faithcutoff
+.save v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(start) i(vdd)
+.control
+set num_threads=1
+stop when v(done) > {vdd / 2}
+tran 10n {CAL_STOP_US}u
+let finished = v(done)[length(time) - 1] gt {vdd / 2}
+if finished
+  delete all
+  let last = length(time) + {IDLE_POINTS}
+  stop after $&last
+  resume
+end
+let points = length(time)
+let stop_time = time[length(time) - 1]
+let idle_from = stop_time - 2u
+meas tran t_start when v(start)={vdd / 2} rise=1
+meas tran idd_a avg i(vdd) from=$&idle_from to=$&stop_time
+let code = (v(c4)[length(time) - 1] gt {vdd / 2}) * 16 + (v(c3)[length(time) - 1] gt {vdd / 2}) * 8 + (v(c2)[length(time) - 1] gt {vdd / 2}) * 4 + (v(c1)[length(time) - 1] gt {vdd / 2}) * 2 + (v(c0)[length(time) - 1] gt {vdd / 2})
+print code finished points stop_time idd_a
+if finished
+  meas tran t_done when v(done)={vdd / 2} rise=1
+  let cal = t_done - t_start
+  print cal
+end
+.endc
+"""
+    return sd.run(folder, "calibration", body)
+
+
+def filter_deck(header, netlist, vdd, code, analysis):
+    bits = "\n".join(f"vb{bit} l{bit} 0 {vdd * ((code >> bit) & 1)}\nxd{bit} b{bit} l{bit} vdd vss sg13g2_buf_4" for bit in range(5))
+    return f"""
+.include {header}
+.include {netlist}
+.include {sd.STDCELLS}
+{sd.project_cells(*FILTER_CELLS)}
+{sources(vdd)}
+{bits}
+ven en 0 {vdd}
+vosc osc_en 0 0
+xbias ibias en osc_en vbn vbn_m vcn vcp vcm vdd vss bias
+xladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an vbn vbn_m vcn vcp vcm vdd vss ladder
+{analysis}
+"""
+
+
+def response(header, netlist, folder, vdd, code):
+    analysis = """
+vsp srcp icm dc 0 ac 0.5
+vsn srcn icm dc 0 ac -0.5
+.ac dec 400 50k 20meg
+.control
+set num_threads=1
+set wr_singlescale
+run
+wrdata response.txt vdb(outp, outn)
+.endc
+"""
+    sd.run(folder, "response", filter_deck(header, netlist, vdd, code, analysis))
+    data = measure.read_table(folder / "response.txt", 2)
+    return data[:, 0], data[:, 1]
+
+
+def distortion(header, netlist, folder, vdd, code):
+    analysis = """
+vsp srcp icm sin(0 0.05 1meg)
+vsn srcn icm sin(0 -0.05 1meg)
+.save v(outp) v(outn)
+.tran 2n 10u 0 2n
+.control
+set num_threads=1
+set wr_singlescale
+run
+wrdata tone.txt v(outp)-v(outn)
+.endc
+"""
+    sd.run(folder, "tone", filter_deck(header, netlist, vdd, code, analysis))
+    data = measure.read_table(folder / "tone.txt", 2)
+    return measure.harmonic_dbc(data[:, 0], data[:, 1], 1e6, 4)
+
+
+def bench():
+    header, netlist, folder, vdd, corner = sd.environment()
+    text = calibration(header, netlist, folder, vdd)
+    code = int(round(sd.value(text, "code")))
+    done = sd.value(text, "finished") > 0.5
+    yield f"points = {sd.value(text, 'points'):.0f}"
+    yield f"code = {code}"
+    yield f"done = {int(done)}"
+    yield f"cal_us = {sd.value(text, 'cal') * 1e6:.3f}" if done else "cal_us = nan"
+    yield f"idd_ma = {-sd.value(text, 'idd_a') * 1e3:.4f}"
+    freq, gain = response(header, netlist, folder, vdd, code)
+    edge = measure.edge(freq, gain)
+    yield f"edge_mhz = {edge / 1e6:.4f}"
+    yield f"atten_5mhz_db = {measure.attenuation(freq, gain, 5e6):.2f}"
+    yield f"ripple_db = {measure.ripple(freq, gain, edge):.3f}"
+    yield f"gain_db = {measure.gain_at(freq, gain, 100e3):.3f}"
+    yield f"hd3_dbc = {distortion(header, netlist, folder, vdd, code):.2f}"
+
+
+if __name__ == "__main__":
+    sd.main(bench)
