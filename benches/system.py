@@ -47,6 +47,9 @@ vstart startg 0 pwl(0 0 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0)
 rstart startg start 100
 xtop inp inn outp outn clk ibias en start c4 c3 c2 c1 c0 done vcm vdd vss faithcutoff
 .save v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(start) i(vdd)
+* Keep the truncation tolerance of the analog benches. ngspice lowers it to 1
+* when XSPICE devices are present, which doubles the timepoints.
+.option xtrtol=7
 .control
 set num_threads=1
 stop when v(done) > {vdd / 2}
