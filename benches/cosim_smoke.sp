@@ -5,11 +5,11 @@ Tuning state machine in d_cosim, smoke test
 * ============================================================================
 
 * With a fixed oscillator every trial sees the same count, 16 x 16 MHz / fosc.
-* At 2.0 MHz the count is 128, below the target of 131, so every bit is kept
-* (code 31). At 1.95 MHz it is 131, so every bit is cleared (code 0). Start
+* At 2.0 MHz the count is 128, below the target of 133, so every bit is kept
+* (code 31). At 1.90 MHz it is 134.7, so every bit is cleared (code 0). Start
 * takes about 3 clock cycles to reach the search, the master settles for 64
 * and each trial spans about 18 oscillator periods, so done follows start by
-* 48.85 us at 2.0 MHz and 50.10 us at 1.95 MHz. With osc stuck the watchdog
+* 48.85 us at 2.0 MHz and 51.41 us at 1.90 MHz. With osc stuck the watchdog
 * expires 3 + 64 + 320 cycles after start (24.16 us), so osc_en falls, done
 * stays low and the code returns to 14.
 
@@ -25,9 +25,9 @@ vstart  start 0    PWL(0 0  1.03u 0  1.031u {vdd}  55u {vdd}  55.001u 0
 +                      121.03u 0  121.031u {vdd})
 
 * Two oscillators in series, each limited by its pulse count, give 2.0 MHz,
-* then 1.95 MHz, then a stuck-low osc.
+* then 1.90 MHz, then a stuck-low osc.
 vfast   osc   slow PULSE(0 {vdd} 0.2u 1n 1n 249n 500n 111)
-vslow   slow  0    PULSE(0 {vdd} 60.2u 1n 1n 255.4n 512.82n 110)
+vslow   slow  0    PULSE(0 {vdd} 60.2u 1n 1n 262.16n 526.32n 110)
 
 * ---------------------------------------------------------------- logic
 .model to_logic   adc_bridge(in_low = {vdd/2} in_high = {vdd/2})

@@ -2,14 +2,13 @@
 # system.py
 # Whole-circuit calibration, then AC and distortion at its code
 # ============================================================================
-import numpy as np
-
 import measure
 import spicedeck as sd
 
 COSIM = sd.ROOT / "build/cosim/tune_cosim.so"
 CAL_STOP_US = 76
-# after done the clock alone costs about 800 timepoints per microsecond
+CAL_STEPS_NS = (10, 9, 11)
+# after done the clock alone costs about 1000 timepoints per microsecond
 IDLE_POINTS = 2500
 FILTER_CELLS = ("ladder",)
 
@@ -30,7 +29,22 @@ cpn outn vss 0.5p
 
 
 def calibration(header, netlist, folder, vdd):
-    body = f"""
+    """The calibration transient, and how many attempts it took.
+
+    ngspice can stop with 'timestep too small' where a logic event falls next to an
+    analog breakpoint. The run is then repeated on a shifted time grid.
+    """
+    for attempt, step_ns in enumerate(CAL_STEPS_NS, 1):
+        try:
+            name = "calibration" if attempt == 1 else f"calibration_{step_ns}ns"
+            return sd.run(folder, name, calibration_deck(header, netlist, vdd, step_ns)), attempt
+        except sd.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(CAL_STEPS_NS):
+                raise
+
+
+def calibration_deck(header, netlist, vdd, step_ns):
+    return f"""
 .include {header}
 .include {netlist}
 .include {sd.STDCELLS}
@@ -47,13 +61,10 @@ vstart startg 0 pwl(0 0 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0)
 rstart startg start 100
 xtop inp inn outp outn clk ibias en start c4 c3 c2 c1 c0 done vcm vdd vss faithcutoff
 .save v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(start) i(vdd)
-* Keep the truncation tolerance of the analog benches. ngspice lowers it to 1
-* when XSPICE devices are present, which doubles the timepoints.
-.option xtrtol=7
 .control
 set num_threads=1
 stop when v(done) > {vdd / 2}
-tran 10n {CAL_STOP_US}u
+tran {step_ns}n {CAL_STOP_US}u
 let finished = v(done)[length(time) - 1] gt {vdd / 2}
 if finished
   delete all
@@ -75,7 +86,6 @@ if finished
 end
 .endc
 """
-    return sd.run(folder, "calibration", body)
 
 
 def filter_deck(header, netlist, vdd, code, analysis):
@@ -132,10 +142,11 @@ wrdata tone.txt v(outp)-v(outn)
 
 def bench():
     header, netlist, folder, vdd, corner = sd.environment()
-    text = calibration(header, netlist, folder, vdd)
+    text, attempts = calibration(header, netlist, folder, vdd)
     code = int(round(sd.value(text, "code")))
     done = sd.value(text, "finished") > 0.5
     yield f"points = {sd.value(text, 'points'):.0f}"
+    yield f"attempts = {attempts}"
     yield f"code = {code}"
     yield f"done = {int(done)}"
     yield f"cal_us = {sd.value(text, 'cal') * 1e6:.3f}" if done else "cal_us = nan"

@@ -4,7 +4,7 @@
 // ============================================================================
 
 module tune_fsm #(
-    parameter int TARGET = 131
+    parameter int TARGET = 133
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -27,7 +27,7 @@ def test_fast_master_keeps_every_bit(figures):
 
 def test_slow_master_clears_every_bit(figures):
     assert (figures["slow_code"], figures["slow_done"]) == (0, 1)
-    assert figures["slow_cal_us"] == pytest.approx(50.10, abs=0.2)
+    assert figures["slow_cal_us"] == pytest.approx(51.41, abs=0.2)
 
 
 def test_stuck_master_trips_watchdog(figures):
