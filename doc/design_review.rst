@@ -95,4 +95,4 @@ The second reading found the three cases below, each checked by the shortest sim
 4 Open points of the first cut
 ==============================
 
-The master settles at 147 mV peak differential at tt, not near 60 mV. A MOS-pair limiter that must exceed a full damping unit at small signal cannot compress below about 100 mV, and its frequency falls by about 3 percent for every 30 mV of amplitude in that range. The target count absorbs the shift at tt, and its spread over the corners enters the edge row.
+The master settles at 147 mV peak differential at tt and between 135 and 159 mV over the corners, not near 60 mV. A MOS-pair limiter that must exceed a full damping unit at small signal cannot compress below about 100 mV, and in trial runs its frequency fell by about 3 percent for every 30 mV of amplitude in that range. The target count of 133 absorbs the shift at tt, and the edge stays between 2.528 and 2.597 MHz over the four corners on the schematic.
