@@ -34,7 +34,7 @@ xcmb bp bn vcm vcmfbb vbn_m vdd vss cmfb
 xca ap an b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnomm} cf={0.60*cnomm-para} cg={0.24*cnomm}
 xcb bp bn b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnomm} cf={0.60*cnomm-parb} cg={0.24*cnomm}
 
-* soft limiter, 1.5 times the damping unit at small signal
+* degenerated cross-coupled limiter, small-signal conductance just above the damping unit's
 xl1 ap an sl1 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
 xl2 an ap sl2 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
 xrl1 sl1 tl vss rppd w=0.5u l=2u

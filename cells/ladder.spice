@@ -9,6 +9,8 @@
 + vbn vbn_m vcn vcp vcm vdd vss
 .param cnom2=1.261p cnom3=5.705p cnoml4=3.763p cnom4=0.452p cnom5=3.820p
 .param par2=0 par3=0.31p parl4=0.12p par4=0 par5=0.42p
+* Parasitic shares are taken off each fixed MIM. par5 includes the next
+* stage's 0.5 pF a side, so the output must be loaded by it.
 
 * ---------------------------------------------------------------- input, V1
 xgin inp inn v1p v1n vcmfb1 vbn vcn vcp vdd vss gm
