@@ -4,7 +4,8 @@
 * ============================================================================
 * Doubly terminated elliptic prototype with 0.2 dB ripple, scaled so the gain
 * is 0.3 dB down at 2.55 MHz, G = 50 uS. Node capacitances are differential
-* equivalents at code 14.
+* equivalents at code 14, from the element values that scripts/prototype.py
+* prints for 0.2 dB.
 .subckt ladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an
 + vbn vbn_m vcn vcp vcm vdd vss
 .param cnom2=1.261p cnom3=5.705p cnoml4=3.763p cnom4=0.452p cnom5=3.820p
