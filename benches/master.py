@@ -11,7 +11,6 @@ ENABLE_US = 1
 
 
 def run_code(header, netlist, folder, vdd, code):
-    bits = "\n".join(f"vb{bit} l{bit} 0 {vdd * ((code >> bit) & 1)}\nxd{bit} b{bit} l{bit} vdd vss sg13g2_buf_4" for bit in range(5))
     body = f"""
 .include {header}
 .include {netlist}
@@ -26,7 +25,7 @@ rsp inp icm 1k
 rsn inn icm 1k
 cpp outp vss 0.5p
 cpn outn vss 0.5p
-{bits}
+{sd.code_drivers(vdd, code)}
 ven en 0 {vdd}
 vosc oscg 0 pwl(0 0 {ENABLE_US}u 0 {ENABLE_US}u 0 {ENABLE_US + 0.001}u {vdd})
 rosc oscg osc_en 100

@@ -32,6 +32,11 @@ def project_cells(*names):
     return "\n".join(f".include {ROOT / 'cells' / name}.spice" for name in names)
 
 
+def code_drivers(vdd, code):
+    """Code lines b4..b0 from static levels through the kit's buffers."""
+    return "\n".join(f"vb{bit} l{bit} 0 {vdd * ((code >> bit) & 1)}\nxd{bit} b{bit} l{bit} vdd vss sg13g2_buf_4" for bit in range(5))
+
+
 def run(folder, name, body):
     """Run one deck in folder, return its log; any ngspice error raises."""
     deck = folder / f"{name}.sp"

@@ -89,14 +89,13 @@ end
 
 
 def filter_deck(header, netlist, vdd, code, analysis):
-    bits = "\n".join(f"vb{bit} l{bit} 0 {vdd * ((code >> bit) & 1)}\nxd{bit} b{bit} l{bit} vdd vss sg13g2_buf_4" for bit in range(5))
     return f"""
 .include {header}
 .include {netlist}
 .include {sd.STDCELLS}
 {sd.project_cells(*FILTER_CELLS)}
 {sources(vdd)}
-{bits}
+{sd.code_drivers(vdd, code)}
 ven en 0 {vdd}
 vosc osc_en 0 0
 xbias ibias en osc_en vbn vbn_m vcn vcp vcm vdd vss bias

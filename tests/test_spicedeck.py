@@ -46,3 +46,10 @@ def test_environment_outside_signoff_fails(monkeypatch):
 def test_simulator_error_fails(tmp_path):
     with pytest.raises(spicedeck.SimulationError):
         spicedeck.run(tmp_path, "broken", "r1 a 0 1k\nx1 a b nosuchcell\n.op")
+
+
+@pytest.mark.parametrize("code, high", [(14, {1, 2, 3}), (17, {0, 4})])
+def test_code_drivers_set_each_bit(code, high):
+    lines = spicedeck.code_drivers(1.2, code).split("\n")
+    levels = {int(line[2]): float(line.split()[-1]) for line in lines if line.startswith("vb")}
+    assert levels == {bit: 1.2 * (bit in high) for bit in range(5)}
