@@ -56,8 +56,4 @@ xc4p p  x4p cap_cmim w={side4} l={side4}
 xc4n n  x4n cap_cmim w={side4} l={side4}
 xs4p x4p b4 vss vss sg13_lv_nmos w={wsw4} l=0.13u ng=8 ad={wsw4*0.19u} as={wsw4*0.23u} pd={wsw4+3.04u} ps={1.25*wsw4+3.4u}
 xs4n x4n b4 vss vss sg13_lv_nmos w={wsw4} l=0.13u ng=8 ad={wsw4*0.19u} as={wsw4*0.23u} pd={wsw4+3.04u} ps={1.25*wsw4+3.4u}
-
-* wire loads, estimated
-cwp p vss 8f
-cwn n vss 8f
 .ends cap_array

@@ -34,8 +34,4 @@ xc3 a x3 cap_cmim w={side3} l={side3}
 xs3 x3 b3 b vss sg13_lv_nmos w={wsw3} l=0.5u ng=4 ad={wsw3*0.19u} as={wsw3*0.26u} pd={wsw3+1.52u} ps={1.5*wsw3+2.04u}
 xc4 a x4 cap_cmim w={side4} l={side4}
 xs4 x4 b4 b vss sg13_lv_nmos w={wsw4} l=0.5u ng=8 ad={wsw4*0.19u} as={wsw4*0.23u} pd={wsw4+3.04u} ps={1.25*wsw4+3.4u}
-
-* wire loads, estimated
-cwa a vss 5f
-cwb b vss 5f
 .ends cap_series

@@ -21,10 +21,4 @@ xf   vcmfb vbn  vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.0p as=1.0p pd=6.7u ps=6
 * replica of one load at a quarter of its current
 xrd  vdd  ad   vss  rppd w=1u l=98u b=0
 xd   vcmfb vcmfb ad vdd sg13_lv_pmos w=2.2u l=0.5u ng=1 ad=0.75p as=0.75p pd=5.1u ps=5.1u
-
-* wire loads, estimated
-cwa  ta   vss 2f
-cwb  tb   vss 2f
-cwd  ad   vss 2f
-cwo  vcmfb vss 5f
 .ends cmfb

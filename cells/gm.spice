@@ -37,19 +37,4 @@ xm8  b2   vcmfb a2  vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.5p as=2.7p pd=8.8u ps
 * PMOS cascodes
 xm9  outn vcp  b1   vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=32u
 xm10 outp vcp  b2   vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=32u
-
-* wire loads, estimated
-cws1 s1   vss 3f
-cws2 s2   vss 3f
-cwt  tail vss 3f
-cwd1 d1   vss 3f
-cwd2 d2   vss 3f
-cwg1 g1   vss 2f
-cwg2 g2   vss 2f
-cwa1 a1   vss 2f
-cwa2 a2   vss 2f
-cwb1 b1   vss 3f
-cwb2 b2   vss 3f
-cwop outp vss 5f
-cwon outn vss 5f
 .ends gm

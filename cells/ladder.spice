@@ -49,11 +49,19 @@ xc5 outp outn b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnom5} cf={0.60*cnom5-par5} 
 xgt5 outp outn outn outp vcmfb5 vbn vcn vcp vdd vss gm
 xcm5 outp outn vcm vcmfb5 vbn vdd vss cmfb
 
-* wire loads, estimated
-cw3p v3p vss 15f
-cw3n v3n vss 15f
-cw4p x4p vss 15f
-cw4n x4n vss 15f
-cw5p outp vss 15f
-cw5n outn vss 15f
+* wire loads, estimated, with the port shares of the units and arrays here
+* Unit-internal estimates of 2 to 3 fF are dropped, being small against the device capacitance there.
+cw1p   v1p    vss 15f
+cw1n   v1n    vss 15f
+cw3p   v3p    vss 38f
+cw3n   v3n    vss 38f
+cwf3   vcmfb3 vss 5f
+cw4p   x4p    vss 25f
+cw4n   x4n    vss 25f
+cw4ap  x4ap   vss 8f
+cw4an  x4an   vss 8f
+cwf4   vcmfb4 vss 5f
+cw5p   outp   vss 38f
+cw5n   outn   vss 38f
+cwf5   vcmfb5 vss 5f
 .ends ladder
