@@ -18,11 +18,15 @@ xg23 x2p x2n v3p v3n vcmfb3 vbn vcn vcp vdd vss gm
 xcm1 v1p v1n vcm vcmfb1 vbn vdd vss cmfb
 xcm2 x2p x2n vcm vcmfb2 vbn vdd vss cmfb
 * parasitic share taken off the fixed MIM
-xc1  v1p v1n b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnom1} cf={0.60*cnom1-par1} cg={0.24*cnom1}
+xc1  v1p v1n b4 b3 b2 b1 b0 vss cap_units wu=9.25u cu={0.02*cnom1}
+* trim, 0.60 cnom1 - par1 less 13 units, 99 fF
+xc1t v1p v1n cap_cmim w=8.08u l=8.08u
 * phase lead, 60 ohm a side, cancels the gyrator's excess phase at the edge
 xrz1 x2p x2ap vss rppd w=4u l=0.8u b=0
 xrz2 x2n x2an vss rppd w=4u l=0.8u b=0
-xcl2 x2ap x2an b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnoml2} cf={0.60*cnoml2-par2} cg={0.24*cnoml2}
+xcl2 x2ap x2an b4 b3 b2 b1 b0 vss cap_units wu=8.94u cu={0.02*cnoml2}
+* 14th unit, 0.5 percent below 0.60 cnoml2 - par2
+xcl2f x2ap x2an cap_cmim w=8.94u l=8.94u
 
 * ---------------------------------------------------------------- master
 * two integrators, damping on node A
@@ -31,8 +35,12 @@ xgb bp bn an ap vcmfba vbn_m vcn vcp vdd vss gm
 xgd ap an an ap vcmfba vbn_m vcn vcp vdd vss gm
 xcma ap an vcm vcmfba vbn_m vdd vss cmfb
 xcmb bp bn vcm vcmfbb vbn_m vdd vss cmfb
-xca ap an b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnomm} cf={0.60*cnomm-para} cg={0.24*cnomm}
-xcb bp bn b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnomm} cf={0.60*cnomm-parb} cg={0.24*cnomm}
+* C_A 13 units, 0.5 percent below 0.60 cnomm - para
+xca ap an b4 b3 b2 b1 b0 vss cap_units wu=10.25u cu={0.02*cnomm}
+xcb bp bn b4 b3 b2 b1 b0 vss cap_units wu=10.25u cu={0.02*cnomm}
+* C_B 14th unit and trim, 0.60 cnomm - parb less 14 units, 59 fF
+xcbf bp bn cap_cmim w=10.25u l=10.25u
+xcbt bp bn cap_cmim w=6.2u l=6.2u
 
 * degenerated cross-coupled limiter, small-signal conductance just above the damping unit's
 xl1 ap an sl1 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
@@ -55,14 +63,128 @@ xpap ap osc_enb vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 xpan an osc_enb vcp vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpbp bp osc_enb vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpbn bn osc_enb vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* wire loads, estimated
-cw1p v1p vss 15f
-cw1n v1n vss 15f
-cw2p x2p vss 15f
-cw2n x2n vss 15f
-cwap ap vss 15f
-cwan an vss 15f
-cwbp bp vss 15f
-cwbn bn vss 15f
 .ends core
+
+* ---------------------------------------------------------------- unit-capacitor arrays of the core
+* wu  side of the unit MIM, the differential LSB 2*cu a side
+* Every part is whole units of one size, one instance each, so that LVS and the
+* mismatch runs see the same devices. A 14th floating unit and a trim for the
+* parasitic share are placed beside the array where its value needs them.
+.subckt cap_units p n b4 b3 b2 b1 b0 vss wu=9u cu=20f ws=13u
+.param wsw0='max(0.5u, ws*2*cu*1e12)'
+.param wsw1='max(0.5u, ws*4*cu*1e12)'
+.param wsw2='max(0.5u, ws*8*cu*1e12)'
+.param wsw3='max(0.5u, ws*16*cu*1e12)'
+.param wsw4='max(0.5u, ws*32*cu*1e12)'
+
+* floating fixed part, 13 units
+xf0 p n cap_cmim w={wu} l={wu}
+xf1 p n cap_cmim w={wu} l={wu}
+xf2 p n cap_cmim w={wu} l={wu}
+xf3 p n cap_cmim w={wu} l={wu}
+xf4 p n cap_cmim w={wu} l={wu}
+xf5 p n cap_cmim w={wu} l={wu}
+xf6 p n cap_cmim w={wu} l={wu}
+xf7 p n cap_cmim w={wu} l={wu}
+xf8 p n cap_cmim w={wu} l={wu}
+xf9 p n cap_cmim w={wu} l={wu}
+xf10 p n cap_cmim w={wu} l={wu}
+xf11 p n cap_cmim w={wu} l={wu}
+xf12 p n cap_cmim w={wu} l={wu}
+
+* grounded fixed part, six units a side
+xgp0 p vss cap_cmim w={wu} l={wu}
+xgp1 p vss cap_cmim w={wu} l={wu}
+xgp2 p vss cap_cmim w={wu} l={wu}
+xgp3 p vss cap_cmim w={wu} l={wu}
+xgp4 p vss cap_cmim w={wu} l={wu}
+xgp5 p vss cap_cmim w={wu} l={wu}
+xgn0 n vss cap_cmim w={wu} l={wu}
+xgn1 n vss cap_cmim w={wu} l={wu}
+xgn2 n vss cap_cmim w={wu} l={wu}
+xgn3 n vss cap_cmim w={wu} l={wu}
+xgn4 n vss cap_cmim w={wu} l={wu}
+xgn5 n vss cap_cmim w={wu} l={wu}
+
+* bit 0, 1 unit a side
+xc0p0 p x0p cap_cmim w={wu} l={wu}
+xc0n0 n x0n cap_cmim w={wu} l={wu}
+xs0p x0p b0 vss vss sg13_lv_nmos w={wsw0} l=0.13u ng=1 ad={wsw0*0.34u} as={wsw0*0.34u} pd={2*wsw0+0.68u} ps={2*wsw0+0.68u}
+xs0n x0n b0 vss vss sg13_lv_nmos w={wsw0} l=0.13u ng=1 ad={wsw0*0.34u} as={wsw0*0.34u} pd={2*wsw0+0.68u} ps={2*wsw0+0.68u}
+
+* bit 1, 2 units a side
+xc1p0 p x1p cap_cmim w={wu} l={wu}
+xc1p1 p x1p cap_cmim w={wu} l={wu}
+xc1n0 n x1n cap_cmim w={wu} l={wu}
+xc1n1 n x1n cap_cmim w={wu} l={wu}
+xs1p x1p b1 vss vss sg13_lv_nmos w={wsw1} l=0.13u ng=1 ad={wsw1*0.34u} as={wsw1*0.34u} pd={2*wsw1+0.68u} ps={2*wsw1+0.68u}
+xs1n x1n b1 vss vss sg13_lv_nmos w={wsw1} l=0.13u ng=1 ad={wsw1*0.34u} as={wsw1*0.34u} pd={2*wsw1+0.68u} ps={2*wsw1+0.68u}
+
+* bit 2, 4 units a side
+xc2p0 p x2p cap_cmim w={wu} l={wu}
+xc2p1 p x2p cap_cmim w={wu} l={wu}
+xc2p2 p x2p cap_cmim w={wu} l={wu}
+xc2p3 p x2p cap_cmim w={wu} l={wu}
+xc2n0 n x2n cap_cmim w={wu} l={wu}
+xc2n1 n x2n cap_cmim w={wu} l={wu}
+xc2n2 n x2n cap_cmim w={wu} l={wu}
+xc2n3 n x2n cap_cmim w={wu} l={wu}
+xs2p x2p b2 vss vss sg13_lv_nmos w={wsw2} l=0.13u ng=2 ad={wsw2*0.19u} as={wsw2*0.34u} pd={wsw2+0.76u} ps={wsw2+1.36u}
+xs2n x2n b2 vss vss sg13_lv_nmos w={wsw2} l=0.13u ng=2 ad={wsw2*0.19u} as={wsw2*0.34u} pd={wsw2+0.76u} ps={wsw2+1.36u}
+
+* bit 3, 8 units a side
+xc3p0 p x3p cap_cmim w={wu} l={wu}
+xc3p1 p x3p cap_cmim w={wu} l={wu}
+xc3p2 p x3p cap_cmim w={wu} l={wu}
+xc3p3 p x3p cap_cmim w={wu} l={wu}
+xc3p4 p x3p cap_cmim w={wu} l={wu}
+xc3p5 p x3p cap_cmim w={wu} l={wu}
+xc3p6 p x3p cap_cmim w={wu} l={wu}
+xc3p7 p x3p cap_cmim w={wu} l={wu}
+xc3n0 n x3n cap_cmim w={wu} l={wu}
+xc3n1 n x3n cap_cmim w={wu} l={wu}
+xc3n2 n x3n cap_cmim w={wu} l={wu}
+xc3n3 n x3n cap_cmim w={wu} l={wu}
+xc3n4 n x3n cap_cmim w={wu} l={wu}
+xc3n5 n x3n cap_cmim w={wu} l={wu}
+xc3n6 n x3n cap_cmim w={wu} l={wu}
+xc3n7 n x3n cap_cmim w={wu} l={wu}
+xs3p x3p b3 vss vss sg13_lv_nmos w={wsw3} l=0.13u ng=4 ad={wsw3*0.19u} as={wsw3*0.26u} pd={wsw3+1.52u} ps={1.5*wsw3+2.04u}
+xs3n x3n b3 vss vss sg13_lv_nmos w={wsw3} l=0.13u ng=4 ad={wsw3*0.19u} as={wsw3*0.26u} pd={wsw3+1.52u} ps={1.5*wsw3+2.04u}
+
+* bit 4, 16 units a side
+xc4p0 p x4p cap_cmim w={wu} l={wu}
+xc4p1 p x4p cap_cmim w={wu} l={wu}
+xc4p2 p x4p cap_cmim w={wu} l={wu}
+xc4p3 p x4p cap_cmim w={wu} l={wu}
+xc4p4 p x4p cap_cmim w={wu} l={wu}
+xc4p5 p x4p cap_cmim w={wu} l={wu}
+xc4p6 p x4p cap_cmim w={wu} l={wu}
+xc4p7 p x4p cap_cmim w={wu} l={wu}
+xc4p8 p x4p cap_cmim w={wu} l={wu}
+xc4p9 p x4p cap_cmim w={wu} l={wu}
+xc4p10 p x4p cap_cmim w={wu} l={wu}
+xc4p11 p x4p cap_cmim w={wu} l={wu}
+xc4p12 p x4p cap_cmim w={wu} l={wu}
+xc4p13 p x4p cap_cmim w={wu} l={wu}
+xc4p14 p x4p cap_cmim w={wu} l={wu}
+xc4p15 p x4p cap_cmim w={wu} l={wu}
+xc4n0 n x4n cap_cmim w={wu} l={wu}
+xc4n1 n x4n cap_cmim w={wu} l={wu}
+xc4n2 n x4n cap_cmim w={wu} l={wu}
+xc4n3 n x4n cap_cmim w={wu} l={wu}
+xc4n4 n x4n cap_cmim w={wu} l={wu}
+xc4n5 n x4n cap_cmim w={wu} l={wu}
+xc4n6 n x4n cap_cmim w={wu} l={wu}
+xc4n7 n x4n cap_cmim w={wu} l={wu}
+xc4n8 n x4n cap_cmim w={wu} l={wu}
+xc4n9 n x4n cap_cmim w={wu} l={wu}
+xc4n10 n x4n cap_cmim w={wu} l={wu}
+xc4n11 n x4n cap_cmim w={wu} l={wu}
+xc4n12 n x4n cap_cmim w={wu} l={wu}
+xc4n13 n x4n cap_cmim w={wu} l={wu}
+xc4n14 n x4n cap_cmim w={wu} l={wu}
+xc4n15 n x4n cap_cmim w={wu} l={wu}
+xs4p x4p b4 vss vss sg13_lv_nmos w={wsw4} l=0.13u ng=8 ad={wsw4*0.19u} as={wsw4*0.23u} pd={wsw4+3.04u} ps={1.25*wsw4+3.4u}
+xs4n x4n b4 vss vss sg13_lv_nmos w={wsw4} l=0.13u ng=8 ad={wsw4*0.19u} as={wsw4*0.23u} pd={wsw4+3.04u} ps={1.25*wsw4+3.4u}
+.ends cap_units
