@@ -5,13 +5,17 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cosim test calibrate signoff clean
+.PHONY: all cosim layout test calibrate signoff clean
 
 all: cosim
 
 # ---------------------------------------------------------------- build
 cosim:
 	$(MAKE) -C rtl cosim
+
+# drawn core, from the kit's PCells
+layout:
+	$(PYTHON_EXE) scripts/core_layout.py build/gds/core.gds
 
 # ---------------------------------------------------------------- checks
 test: cosim

@@ -1,0 +1,432 @@
+# ============================================================================
+# core_layout.py
+# Layout of the core, master beside the L2 section
+# ============================================================================
+import os
+import sys
+
+KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(KLAYOUT, "python"))
+sys.path.append(os.path.join(KLAYOUT, "python/pycell4klayout-api/source/python"))
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal3.pin": (30, 2), "metal3.text": (30, 25),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+# ---------------------------------------------------------------- drawing helpers
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, name, x, y):
+    rect(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def vertical(cell, metal, x, y1, y2):
+    rect(cell, metal, x - 0.1, min(y1, y2) - 0.145, x + 0.1, max(y1, y2) + 0.145)
+
+
+def place(parent, child, x, y):
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return pcells[key]
+
+
+def um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+# ---------------------------------------------------------------- devices
+# Each device returns its footprint width and its pins as (x, y, net).
+# MOS pins are taken at every diffusion stripe, sources and drains
+# alternating, and at a poly bar joining the fingers beyond the right edge.
+class Mos:
+    def __init__(self, kind, w, l, ng, d, g, s):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.nets = (d, g, s)
+
+    def draw(self, cell, x0):
+        d, g, s = self.nets
+        finger = round(self.w / self.ng, 3)
+        pitch = self.l + 0.38
+        active = self.ng * pitch + 0.3
+        device = pcell(self.kind, w=um(finger * self.ng), l=um(self.l), ng=self.ng)
+        place(cell, device, x0, 0)
+        pins = []
+        for stripe in range(self.ng + 1):
+            x = x0 + 0.15 + stripe * pitch
+            rect(cell, "metal1", x - 0.13, finger - 0.1, x + 0.13, finger + 0.25)
+            via(cell, "via1", x, finger + 0.1)
+            pins.append((x, finger + 0.1, s if stripe % 2 == 0 else d))
+        bar = finger + 0.18
+        rect(cell, "gatpoly", x0 + 0.34, bar, x0 + active + 0.55, bar + 0.34)
+        xg = x0 + active + 0.35
+        rect(cell, "cont", xg - 0.08, bar + 0.09, xg + 0.08, bar + 0.25)
+        rect(cell, "metal1", xg - 0.13, bar, xg + 0.13, bar + 0.36)
+        via(cell, "via1", xg, bar + 0.17)
+        pins.append((xg, bar + 0.17, g))
+        return active + 0.55, bar + 0.34, pins
+
+
+class Res:
+    def __init__(self, w, l, a, b):
+        self.w, self.l, self.nets = w, l, (a, b)
+
+    def draw(self, cell, x0):
+        top, bottom = self.nets
+        place(cell, pcell("rppd", w=um(self.w), l=um(self.l), b=0), x0, 0)
+        # Widen a narrow top contact, so both pins run up beside each other.
+        rect(cell, "metal1", x0 + 0.02, self.l + 0.13, x0 + max(self.w - 0.02, 0.9), self.l + 0.43)
+        via(cell, "via1", x0 + 0.25, -0.28)
+        via(cell, "via1", x0 + 0.75, self.l + 0.28)
+        return max(self.w, 0.9), self.l + 0.61, [(x0 + 0.25, -0.28, bottom), (x0 + 0.75, self.l + 0.28, top)]
+
+
+def nmos(w, l, ng, d, g, s):
+    return Mos("nmos", w, l, ng, d, g, s)
+
+
+def pmos(w, l, ng, d, g, s):
+    return Mos("pmos", w, l, ng, d, g, s)
+
+
+# ---------------------------------------------------------------- leaf cells
+# A leaf holds an nmos group over a ptap strip, a pmos group in one NWell over
+# an ntap strip, and resistors, all in one row. Every pin rises on Metal2 to
+# its net's Metal3 track in the channel above, and each port leaves the
+# channel upwards in a column right of the devices.
+PITCH = 0.5
+GAP = 0.8
+
+
+def tap_strip(cell, x1, x2, well):
+    rect(cell, "activ", x1, -1.6, x2, -1.2)
+    rect(cell, "metal1", x1, -1.6, x2, -1.2)
+    x = x1 + 0.25
+    while x < x2 - 0.2:
+        rect(cell, "cont", x - 0.08, -1.48, x + 0.08, -1.32)
+        x += 0.5
+    if well:
+        return
+    rect(cell, "psd", x1 - 0.1, -1.7, x2 + 0.1, -1.1)
+
+
+def leaf(name, ports, nmos_group, pmos_group, resistors):
+    cell = layout.create_cell(name)
+    pins, top, x = [], 0.0, 0.0
+    for group, supply in ((nmos_group, "vss"), (pmos_group, "vdd")):
+        if not group:
+            continue
+        start = x
+        vertical(cell, "metal2", x + 0.15, -1.4, -1.4)
+        via(cell, "via1", x + 0.15, -1.4)
+        pins.append((x + 0.15, -1.4, supply))
+        x += GAP
+        for device in group:
+            width, height, device_pins = device.draw(cell, x)
+            pins += device_pins
+            top = max(top, height)
+            x += width + GAP
+        tap_strip(cell, start - 0.1, x - GAP + 0.3, supply == "vdd")
+        if supply == "vdd":
+            rect(cell, "nwell", start - 0.5, -2.0, x - GAP + 0.7, top + 0.5)
+        x += 1.5
+    for resistor in resistors:
+        width, height, device_pins = resistor.draw(cell, x)
+        pins += device_pins
+        top = max(top, height)
+        x += width + 1.2
+
+    # channel
+    nets = sorted({net for _, _, net in pins} | set(ports), key=lambda n: (n not in ports, n))
+    base = top + 1.0
+    track = {net: base + i * PITCH for i, net in enumerate(nets)}
+    height = base + len(nets) * PITCH + 0.5
+    reach = {net: [] for net in nets}
+    for px, py, net in pins:
+        vertical(cell, "metal2", px, py, track[net])
+        via(cell, "via2", px, track[net])
+        reach[net].append(px)
+    port_x = {}
+    for i, net in enumerate(ports):
+        px = x + i * PITCH
+        port_x[net] = px
+        vertical(cell, "metal2", px, track[net], height)
+        via(cell, "via2", px, track[net])
+        reach[net].append(px)
+    for net, xs in reach.items():
+        if xs:
+            rect(cell, "metal3", min(xs) - 0.145, track[net] - 0.1, max(xs) + 0.145, track[net] + 0.1)
+    cell.port_x, cell.height, cell.width = port_x, height, x + len(ports) * PITCH
+    return cell
+
+
+# ---------------------------------------------------------------- gm unit
+GM_PORTS = ["inp", "inn", "outp", "outn", "vcmfb", "vbn", "vcp", "vdd", "vss"]
+gm = leaf("gm", GM_PORTS, [
+    nmos(20, 1, 4, "d1", "inp", "s1"), nmos(20, 1, 4, "d2", "inn", "s2"),
+    nmos(20, 1, 4, "outn", "g1", "d1"), nmos(20, 1, 4, "outp", "g2", "d2"),
+    nmos(20, 1, 4, "g1", "d1", "s1"), nmos(20, 1, 4, "g2", "d2", "s2"),
+    nmos(60, 1, 30, "tail", "vbn", "vss"),
+], [
+    pmos(0.3, 0.5, 1, "g1", "vcmfb", "a1"), pmos(0.3, 0.5, 1, "g2", "vcmfb", "a2"),
+    pmos(8, 0.5, 2, "b1", "vcmfb", "a1"), pmos(8, 0.5, 2, "b2", "vcmfb", "a2"),
+    pmos(20, 1, 4, "outn", "vcp", "b1"), pmos(20, 1, 4, "outp", "vcp", "b2"),
+], [
+    Res(1, 22, "s1", "tail"), Res(1, 22, "s2", "tail"),
+    Res(1, 26, "vdd", "a1"), Res(1, 26, "vdd", "a2"),
+])
+
+# ---------------------------------------------------------------- CMFB amplifier
+# The 98 um replica resistor is drawn as four series segments to keep the row low.
+CMFB_PORTS = ["outp", "outn", "vcm", "vcmfb", "vbn", "vdd", "vss"]
+cmfb = leaf("cmfb", CMFB_PORTS, [
+    nmos(4, 1, 2, "ta", "vbn", "vss"), nmos(4, 1, 2, "tb", "vbn", "vss"),
+    nmos(1, 5, 1, "vdd", "outp", "ta"), nmos(1, 5, 1, "vcmfb", "vcm", "ta"),
+    nmos(1, 5, 1, "vdd", "outn", "tb"), nmos(1, 5, 1, "vcmfb", "vcm", "tb"),
+    nmos(3, 1, 1, "vcmfb", "vbn", "vss"),
+], [
+    pmos(2.2, 0.5, 1, "vcmfb", "vcmfb", "ad"),
+], [
+    Res(1, 24.5, "vdd", "r1"), Res(1, 24.5, "r1", "r2"),
+    Res(1, 24.5, "r2", "r3"), Res(1, 24.5, "r3", "ad"),
+])
+
+# ---------------------------------------------------------------- limiter, start, phase lead
+EXTRA_PORTS = ["ap", "an", "bp", "bn", "x2p", "x2n", "x2ap", "x2an", "vbn_m", "vcmfba", "vcmfbb",
+               "osc_en", "vcm", "vcp", "vdd", "vss"]
+extra = leaf("extra", EXTRA_PORTS, [
+    nmos(20, 0.5, 4, "ap", "an", "sl1"), nmos(20, 0.5, 4, "an", "ap", "sl2"),
+    nmos(20, 1, 4, "tl", "vbn_m", "vss"),
+    nmos(0.5, 0.13, 1, "osc_enb", "osc_en", "vss"),
+    nmos(1, 0.13, 1, "ap", "osc_enb", "vcm"), nmos(1, 0.13, 1, "an", "osc_enb", "vcp"),
+    nmos(1, 0.13, 1, "bp", "osc_enb", "vcm"), nmos(1, 0.13, 1, "bn", "osc_enb", "vcm"),
+], [
+    pmos(2, 2, 1, "ap", "vcmfba", "vdd"), pmos(2, 2, 1, "an", "vcmfba", "vdd"),
+    pmos(1, 0.13, 1, "osc_enb", "osc_en", "vdd"),
+    pmos(1, 0.13, 1, "vcmfba", "osc_en", "vdd"), pmos(1, 0.13, 1, "vcmfbb", "osc_en", "vdd"),
+], [
+    Res(0.5, 2, "sl1", "tl"), Res(0.5, 2, "sl2", "tl"),
+    Res(4, 0.8, "x2p", "x2ap"), Res(4, 0.8, "x2n", "x2an"),
+])
+
+# ---------------------------------------------------------------- row end dummy
+dummy = leaf("dummy", ["vss"], [nmos(20, 1, 4, "vss", "vss", "vss")], [], [])
+
+
+# ---------------------------------------------------------------- bit switches
+# one multi-finger switch per bit and side, 13 um per pF of side capacitance
+ARRAYS = {  # name: p, n, unit side, differential LSB cu in fF
+    "c1": ("v1p", "v1n", 9.25, 64.9),
+    "cl2": ("x2ap", "x2an", 8.94, 60.7),
+    "ca": ("ap", "an", 10.25, 79.6),
+    "cb": ("bp", "bn", 10.25, 79.6),
+}
+FINGERS = [1, 1, 2, 4, 8]
+switch_cells = {}
+
+
+def switch(width, fingers):
+    key = (width, fingers)
+    if key not in switch_cells:
+        switch_cells[key] = leaf(f"switch_{len(switch_cells)}", ["x", "b", "vss"],
+                                 [nmos(width, 0.13, fingers, "x", "b", "vss")], [], [])
+    return switch_cells[key]
+
+
+def switch_width(cu, bit):
+    width = max(0.5, 13 * 2 ** (bit + 1) * cu * 1e-3)
+    return round(width / FINGERS[bit] / 0.01) * 0.01 * FINGERS[bit]
+
+
+# ---------------------------------------------------------------- unit capacitor
+# The top plate leaves through a TopMetal1 tab and a Metal5 island, the bottom
+# plate through its own Metal5 margin. Both pins rise on Metal4.
+unit_cells = {}
+
+
+def unit(side):
+    if side not in unit_cells:
+        cell = layout.create_cell(f"unit_{len(unit_cells)}")
+        place(cell, pcell("cmim", w=um(side), l=um(side)), 0, 0)
+        middle = round(side / 2, 3)
+        rect(cell, "topmetal1", middle - 0.82, side - 1.0, middle + 0.82, side + 1.75)
+        rect(cell, "metal5", middle - 0.31, side + 0.81, middle + 0.31, side + 1.43)
+        rect(cell, "topvia1", middle - 0.21, side + 0.91, middle + 0.21, side + 1.33)
+        via(cell, "via4", middle, side + 1.12)
+        via(cell, "via4", side - 0.2, side + 0.35)
+        cell.pins = ((middle, side + 1.12), (side - 0.2, side + 0.35))
+        unit_cells[side] = cell
+    return unit_cells[side]
+
+
+# ---------------------------------------------------------------- common-centroid plan
+# Each array is split into pieces placed point-symmetric about the centre of a
+# 20 x 18 grid: the p unit of a piece at one slot and its n twin at the mirror
+# slot. Arrays follow each other in turn, master and section interleaved.
+COLUMNS, ROWS = 20, 18
+SLOT = 12.0
+
+
+def pieces(array, floating, trim):
+    p, n, side, _ = ARRAYS[array]
+    plan = []
+    for bit in range(5):
+        plan += [((side, p, f"{array}_x{bit}p"), (side, n, f"{array}_x{bit}n"))] * 2 ** bit
+    plan += [((side, p, "vss"), (side, n, "vss"))] * 6
+    plan += [((side, p, n), (side, p, n))] * (floating // 2)
+    singles = [(side, p, n)] * (floating % 2)
+    if trim:
+        singles.append((trim, p, n))
+    return plan, singles
+
+
+plans = {}
+singles = []
+for array, floating, trim in (("c1", 13, 8.08), ("ca", 13, None), ("cl2", 14, None), ("cb", 14, 6.2)):
+    plans[array], leftover = pieces(array, floating, trim)
+    singles += leftover
+# singles pair up across arrays, and spare slots become dummies
+DUMMY = (10.25, "vss", "vss")
+order = []
+queues = [list(plans[a]) for a in ("c1", "ca", "cl2", "cb")]
+while any(queues):
+    for queue in queues:
+        if queue:
+            order.append(queue.pop(0))
+order += [(singles[0], singles[2]), (singles[1], singles[3])]
+order += [(DUMMY, DUMMY)] * (COLUMNS * ROWS // 2 - len(order))
+
+grid = {}
+slots = [(row, column) for row in range(ROWS // 2) for column in range(COLUMNS)]
+for index, ((row, column), (first, second)) in enumerate(zip(slots, order)):
+    if index % 2:
+        first, second = second, first
+    grid[(row + 1, column + 1)] = first
+    grid[(ROWS - row, COLUMNS - column)] = second
+for row in range(ROWS + 2):
+    for column in range(COLUMNS + 2):
+        grid.setdefault((row, column), DUMMY)
+
+
+# ---------------------------------------------------------------- core row
+top = layout.create_cell("core")
+PORTS = ["v1p", "v1n", "v3p", "v3n", "x2p", "x2n", "vcmfb1", "vcmfb3", "ap", "an",
+         "b4", "b3", "b2", "b1", "b0", "osc_en", "vbn", "vbn_m", "vcn", "vcp", "vcm", "vdd", "vss"]
+UNITS = {
+    "g12": ("v1p", "v1n", "x2p", "x2n", "vcmfb2", "vbn"),
+    "ga": ("ap", "an", "bp", "bn", "vcmfbb", "vbn_m"),
+    "g32": ("v3p", "v3n", "x2n", "x2p", "vcmfb2", "vbn"),
+    "gb": ("bp", "bn", "an", "ap", "vcmfba", "vbn_m"),
+    "g21": ("x2p", "x2n", "v1n", "v1p", "vcmfb1", "vbn"),
+    "gd": ("ap", "an", "an", "ap", "vcmfba", "vbn_m"),
+    "g23": ("x2p", "x2n", "v3p", "v3n", "vcmfb3", "vbn"),
+}
+AMPLIFIERS = {
+    "cm1": ("v1p", "v1n", "vcm", "vcmfb1", "vbn"),
+    "cma": ("ap", "an", "vcm", "vcmfba", "vbn_m"),
+    "cm2": ("x2p", "x2n", "vcm", "vcmfb2", "vbn"),
+    "cmb": ("bp", "bn", "vcm", "vcmfbb", "vbn_m"),
+}
+
+row = []
+for array in ARRAYS:
+    for bit in range(5):
+        cell = switch(switch_width(ARRAYS[array][3], bit), FINGERS[bit])
+        for side in "pn":
+            row.append((cell, {"x": f"{array}_x{bit}{side}", "b": f"b{bit}"}))
+row.append((extra, {}))
+row.append((dummy, {}))
+for nets in UNITS.values():
+    row.append((gm, dict(zip(GM_PORTS, nets))))
+for nets in AMPLIFIERS.values():
+    row.append((cmfb, dict(zip(CMFB_PORTS, nets))))
+row.append((dummy, {}))
+
+stubs = []
+x = 0.0
+for cell, nets in row:
+    place(top, cell, x, 0)
+    for port, px in cell.port_x.items():
+        stubs.append((x + px, cell.height, nets.get(port, port), "metal2"))
+    x += cell.width + 3.0
+row_width = x
+
+# ---------------------------------------------------------------- capacitor grid
+# Each grid row has its own channel above it, and every net of the grid drops
+# to the core channel on a Metal4 trunk right of the grid.
+grid_nets = sorted({net for _, a, b in grid.values() for net in (a, b)})
+core_nets = PORTS + sorted(({net for _, _, net, _ in stubs} | set(grid_nets)) - set(PORTS))
+CORE_PITCH = 0.6
+core_base = max(cell.height for cell, _ in row) + 2.0
+core_track = {net: core_base + i * CORE_PITCH for i, net in enumerate(core_nets)}
+grid_base = core_base + len(core_nets) * CORE_PITCH + 3.0
+trunk_x = {net: (COLUMNS + 2) * SLOT + 2.0 + i * PITCH for i, net in enumerate(grid_nets)}
+
+reach = {net: [] for net in core_nets}
+trunk_top = {}
+y = grid_base
+for row_index in range(ROWS + 2):
+    units = [(column, grid[(row_index, column)]) for column in range(COLUMNS + 2)]
+    nets = sorted({net for _, (_, a, b) in units for net in (a, b)})
+    base = y + 10.25 + 2.2
+    track = {net: base + i * PITCH for i, net in enumerate(nets)}
+    span = {net: [trunk_x[net]] for net in nets}
+    for column, (side, top_net, bottom_net) in units:
+        cell = unit(side)
+        ux = column * SLOT
+        place(top, cell, ux, y)
+        for (px, py), net in zip(cell.pins, (top_net, bottom_net)):
+            vertical(top, "metal4", ux + px, y + py, track[net])
+            via(top, "via3", ux + px, track[net])
+            span[net].append(ux + px)
+    for net, xs in span.items():
+        rect(top, "metal3", min(xs) - 0.145, track[net] - 0.1, max(xs) + 0.145, track[net] + 0.1)
+        via(top, "via3", trunk_x[net], track[net])
+        trunk_top[net] = track[net]
+    y = base + len(nets) * PITCH + 1.5
+for net in grid_nets:
+    vertical(top, "metal4", trunk_x[net], core_track[net], trunk_top[net])
+    via(top, "via3", trunk_x[net], core_track[net])
+    reach[net].append(trunk_x[net])
+
+# ---------------------------------------------------------------- core channel
+for px, py, net, metal in stubs:
+    vertical(top, metal, px, py, core_track[net])
+    via(top, "via2", px, core_track[net])
+    reach[net].append(px)
+for net in core_nets:
+    xs = reach[net] or [-2.0]
+    x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 1.0)
+    rect(top, "metal3", x1, core_track[net] - 0.1, x2, core_track[net] + 0.1)
+    if net in PORTS:
+        # vcn reaches no device of the core, so it is only a labelled stub
+        rect(top, "metal3.pin", x1, core_track[net] - 0.1, x1 + 0.4, core_track[net] + 0.1)
+        top.shapes(layer["metal3.text"]).insert(db.DText(net, db.DTrans(x1 + 0.2, core_track[net])))
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
+box = top.dbbox()
+print(f"core: {box.width():.1f} x {box.height():.1f} um, {len(grid)} unit slots, {len(row)} row cells")
