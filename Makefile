@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cosim layout test calibrate signoff clean
+.PHONY: all cosim layout layout-picture test calibrate signoff clean
 
 all: cosim
 
@@ -16,6 +16,10 @@ cosim:
 # drawn core, from the kit's PCells
 layout:
 	$(PYTHON_EXE) scripts/core_layout.py build/gds/core.gds
+
+# picture of the core for the documentation, committed
+layout-picture:
+	$(PYTHON_EXE) scripts/core_layout.py build/gds/core.gds doc/core_layout.png
 
 # ---------------------------------------------------------------- checks
 test: cosim

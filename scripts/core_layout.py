@@ -13,6 +13,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
+PICTURE = sys.argv[2] if len(sys.argv) > 2 else None
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -184,7 +185,8 @@ def leaf(name, ports, nmos_group, pmos_group, resistors):
 
 
 # ---------------------------------------------------------------- gm unit
-GM_PORTS = ["inp", "inn", "outp", "outn", "vcmfb", "vbn", "vcp", "vdd", "vss"]
+# ports in track order, the differential pairs kept apart
+GM_PORTS = ["inp", "vcmfb", "inn", "vbn", "outp", "vcp", "outn", "vdd", "vss"]
 gm = leaf("gm", GM_PORTS, [
     nmos(20, 1, 4, "d1", "inp", "s1"), nmos(20, 1, 4, "d2", "inn", "s2"),
     nmos(20, 1, 4, "outn", "g1", "d1"), nmos(20, 1, 4, "outp", "g2", "d2"),
@@ -201,7 +203,7 @@ gm = leaf("gm", GM_PORTS, [
 
 # ---------------------------------------------------------------- CMFB amplifier
 # The 98 um replica resistor is drawn as four series segments to keep the row low.
-CMFB_PORTS = ["outp", "outn", "vcm", "vcmfb", "vbn", "vdd", "vss"]
+CMFB_PORTS = ["outp", "vcm", "outn", "vcmfb", "vbn", "vdd", "vss"]
 cmfb = leaf("cmfb", CMFB_PORTS, [
     nmos(4, 1, 2, "ta", "vbn", "vss"), nmos(4, 1, 2, "tb", "vbn", "vss"),
     nmos(1, 5, 1, "vdd", "outp", "ta"), nmos(1, 5, 1, "vcmfb", "vcm", "ta"),
@@ -215,8 +217,8 @@ cmfb = leaf("cmfb", CMFB_PORTS, [
 ])
 
 # ---------------------------------------------------------------- limiter, start, phase lead
-EXTRA_PORTS = ["ap", "an", "bp", "bn", "x2p", "x2n", "x2ap", "x2an", "vbn_m", "vcmfba", "vcmfbb",
-               "osc_en", "vcm", "vcp", "vdd", "vss"]
+EXTRA_PORTS = ["ap", "vbn_m", "an", "vcmfba", "bp", "vcmfbb", "bn", "osc_en", "x2p", "vcm", "x2n", "vcp",
+               "x2ap", "vdd", "x2an", "vss"]
 extra = leaf("extra", EXTRA_PORTS, [
     nmos(20, 0.5, 4, "ap", "an", "sl1"), nmos(20, 0.5, 4, "an", "ap", "sl2"),
     nmos(20, 1, 4, "tl", "vbn_m", "vss"),
@@ -263,7 +265,7 @@ def switch_width(cu, bit):
 
 # ---------------------------------------------------------------- unit capacitor
 # The top plate leaves through a TopMetal1 tab and a Metal5 island, the bottom
-# plate through its own Metal5 margin. Both pins rise on Metal4.
+# plate through its own Metal5 margin. Both pins come down to Metal3.
 unit_cells = {}
 
 
@@ -275,19 +277,24 @@ def unit(side):
         rect(cell, "topmetal1", middle - 0.82, side - 1.0, middle + 0.82, side + 1.75)
         rect(cell, "metal5", middle - 0.31, side + 0.81, middle + 0.31, side + 1.43)
         rect(cell, "topvia1", middle - 0.21, side + 0.91, middle + 0.21, side + 1.33)
-        via(cell, "via4", middle, side + 1.12)
-        via(cell, "via4", side - 0.2, side + 0.35)
         cell.pins = ((middle, side + 1.12), (side - 0.2, side + 0.35))
+        for px, py in cell.pins:
+            via(cell, "via4", px, py)
+            rect(cell, "metal4", px - 0.145, py - 0.25, px + 0.145, py + 0.25)
+            via(cell, "via3", px, py)
         unit_cells[side] = cell
     return unit_cells[side]
 
 
 # ---------------------------------------------------------------- common-centroid plan
-# Each array is split into pieces placed point-symmetric about the centre of a
-# 20 x 18 grid: the p unit of a piece at one slot and its n twin at the mirror
-# slot. Arrays follow each other in turn, master and section interleaved.
-COLUMNS, ROWS = 20, 18
-SLOT = 12.0
+# Each array owns eight columns of a 32 x 12 grid, in the column pattern below,
+# which reads the same from both ends. Its pieces are placed point-symmetric
+# about the grid centre: the p unit of a piece at one slot and its n twin at
+# the mirror slot, which lies in a column of the same array. Master and
+# section columns alternate, and a ring of dummy units surrounds the grid.
+COLUMNS, ROWS = 32, 12
+PATTERN = ["c1", "ca", "cl2", "cb", "cb", "cl2", "ca", "c1"]
+DUMMY = (10.25, "vss", "vss")
 
 
 def pieces(array, floating, trim):
@@ -297,35 +304,26 @@ def pieces(array, floating, trim):
         plan += [((side, p, f"{array}_x{bit}p"), (side, n, f"{array}_x{bit}n"))] * 2 ** bit
     plan += [((side, p, "vss"), (side, n, "vss"))] * 6
     plan += [((side, p, n), (side, p, n))] * (floating // 2)
-    singles = [(side, p, n)] * (floating % 2)
-    if trim:
-        singles.append((trim, p, n))
-    return plan, singles
+    # an odd floating unit and the trim share a slot pair, or take a dummy twin
+    odd = [(side, p, n)] * (floating % 2) + ([(trim, p, n)] if trim else [])
+    if odd:
+        plan.append((odd[0], odd[1] if len(odd) > 1 else DUMMY))
+    return plan
 
 
-plans = {}
-singles = []
-for array, floating, trim in (("c1", 13, 8.08), ("ca", 13, None), ("cl2", 14, None), ("cb", 14, 6.2)):
-    plans[array], leftover = pieces(array, floating, trim)
-    singles += leftover
-# singles pair up across arrays, and spare slots become dummies
-DUMMY = (10.25, "vss", "vss")
-order = []
-queues = [list(plans[a]) for a in ("c1", "ca", "cl2", "cb")]
-while any(queues):
-    for queue in queues:
-        if queue:
-            order.append(queue.pop(0))
-order += [(singles[0], singles[2]), (singles[1], singles[3])]
-order += [(DUMMY, DUMMY)] * (COLUMNS * ROWS // 2 - len(order))
+PLANS = {"c1": pieces("c1", 13, 8.08), "ca": pieces("ca", 13, None),
+         "cl2": pieces("cl2", 14, None), "cb": pieces("cb", 14, 6.2)}
 
 grid = {}
-slots = [(row, column) for row in range(ROWS // 2) for column in range(COLUMNS)]
-for index, ((row, column), (first, second)) in enumerate(zip(slots, order)):
-    if index % 2:
-        first, second = second, first
-    grid[(row + 1, column + 1)] = first
-    grid[(ROWS - row, COLUMNS - column)] = second
+for array, plan in PLANS.items():
+    slots = [(row, column) for row in range(ROWS) for column in range(COLUMNS // 2)
+             if PATTERN[column % len(PATTERN)] == array]
+    plan = plan + [(DUMMY, DUMMY)] * (len(slots) - len(plan))
+    for index, ((row, column), (first, second)) in enumerate(zip(slots, plan)):
+        if index % 2:
+            first, second = second, first
+        grid[(row + 1, column + 1)] = first
+        grid[(ROWS - row, COLUMNS - column)] = second
 for row in range(ROWS + 2):
     for column in range(COLUMNS + 2):
         grid.setdefault((row, column), DUMMY)
@@ -360,9 +358,9 @@ for array in ARRAYS:
 row.append((extra, {}))
 row.append((dummy, {}))
 for nets in UNITS.values():
-    row.append((gm, dict(zip(GM_PORTS, nets))))
+    row.append((gm, dict(zip(("inp", "inn", "outp", "outn", "vcmfb", "vbn"), nets))))
 for nets in AMPLIFIERS.values():
-    row.append((cmfb, dict(zip(CMFB_PORTS, nets))))
+    row.append((cmfb, dict(zip(("outp", "outn", "vcm", "vcmfb", "vbn"), nets))))
 row.append((dummy, {}))
 
 stubs = []
@@ -375,42 +373,46 @@ for cell, nets in row:
 row_width = x
 
 # ---------------------------------------------------------------- capacitor grid
-# Each grid row has its own channel above it, and every net of the grid drops
-# to the core channel on a Metal4 trunk right of the grid.
+# Each grid column has its own channel on its right: unit pins run right on
+# Metal3 to the net's Metal4 track, and the tracks drop on to the core channel.
+SLOT_Y = 14.0
 grid_nets = sorted({net for _, a, b in grid.values() for net in (a, b)})
-core_nets = PORTS + sorted(({net for _, _, net, _ in stubs} | set(grid_nets)) - set(PORTS))
-CORE_PITCH = 0.6
+# Every signal track is flanked by quiet ones, so the differential nodes see
+# wiring capacitance to ground rather than to each other.
+SIGNALS = ["v1p", "v1n", "x2p", "x2n", "v3p", "v3n", "x2ap", "x2an", "ap", "an", "bp", "bn"]
+quiet = [net for net in PORTS if net not in SIGNALS]
+quiet += sorted(({net for _, _, net, _ in stubs} | set(grid_nets)) - set(PORTS) - set(SIGNALS))
+core_nets = [quiet.pop(0)]
+for net in SIGNALS:
+    core_nets += [net, quiet.pop(0)]
+core_nets += quiet
+CORE_PITCH = 1.0
 core_base = max(cell.height for cell, _ in row) + 2.0
 core_track = {net: core_base + i * CORE_PITCH for i, net in enumerate(core_nets)}
 grid_base = core_base + len(core_nets) * CORE_PITCH + 3.0
-trunk_x = {net: (COLUMNS + 2) * SLOT + 2.0 + i * PITCH for i, net in enumerate(grid_nets)}
 
 reach = {net: [] for net in core_nets}
-trunk_top = {}
-y = grid_base
-for row_index in range(ROWS + 2):
-    units = [(column, grid[(row_index, column)]) for column in range(COLUMNS + 2)]
-    nets = sorted({net for _, (_, a, b) in units for net in (a, b)})
-    base = y + 10.25 + 2.2
-    track = {net: base + i * PITCH for i, net in enumerate(nets)}
-    span = {net: [trunk_x[net]] for net in nets}
-    for column, (side, top_net, bottom_net) in units:
+x = (row_width - 700.0) / 2
+for column in range(COLUMNS + 2):
+    units = [(row_index, grid[(row_index, column)]) for row_index in range(ROWS + 2)]
+    nets = sorted({net for _, (_, a, b) in units for net in (a, b)},
+                  key=lambda net: (net.endswith("n"), net != "vss", net))
+    channel = x + 11.6
+    track = {net: channel + i * PITCH for i, net in enumerate(nets)}
+    span = {net: [] for net in nets}
+    for row_index, (side, top_net, bottom_net) in units:
         cell = unit(side)
-        ux = column * SLOT
-        place(top, cell, ux, y)
+        y = grid_base + row_index * SLOT_Y
+        place(top, cell, x, y)
         for (px, py), net in zip(cell.pins, (top_net, bottom_net)):
-            vertical(top, "metal4", ux + px, y + py, track[net])
-            via(top, "via3", ux + px, track[net])
-            span[net].append(ux + px)
-    for net, xs in span.items():
-        rect(top, "metal3", min(xs) - 0.145, track[net] - 0.1, max(xs) + 0.145, track[net] + 0.1)
-        via(top, "via3", trunk_x[net], track[net])
-        trunk_top[net] = track[net]
-    y = base + len(nets) * PITCH + 1.5
-for net in grid_nets:
-    vertical(top, "metal4", trunk_x[net], core_track[net], trunk_top[net])
-    via(top, "via3", trunk_x[net], core_track[net])
-    reach[net].append(trunk_x[net])
+            rect(top, "metal3", x + px - 0.145, y + py - 0.1, track[net] + 0.145, y + py + 0.1)
+            via(top, "via3", track[net], y + py)
+            span[net].append(y + py)
+    for net, ys in span.items():
+        vertical(top, "metal4", track[net], core_track[net], max(ys))
+        via(top, "via3", track[net], core_track[net])
+        reach[net].append(track[net])
+    x = channel + len(nets) * PITCH + 0.8
 
 # ---------------------------------------------------------------- core channel
 for px, py, net, metal in stubs:
@@ -428,5 +430,14 @@ for net in core_nets:
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
+if PICTURE:
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(OUT, True)
+    view.load_layer_props(os.path.join(KLAYOUT, "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PICTURE, 1400, 300)
 box = top.dbbox()
 print(f"core: {box.width():.1f} x {box.height():.1f} um, {len(grid)} unit slots, {len(row)} row cells")
