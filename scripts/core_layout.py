@@ -376,6 +376,7 @@ row_width = x
 # Each grid column has its own channel on its right: unit pins run right on
 # Metal3 to the net's Metal4 track, and the tracks drop on to the core channel.
 SLOT_Y = 14.0
+GRID_PITCH = 1.0
 grid_nets = sorted({net for _, a, b in grid.values() for net in (a, b)})
 # Every signal track is flanked by quiet ones, so the differential nodes see
 # wiring capacitance to ground rather than to each other.
@@ -392,13 +393,15 @@ core_track = {net: core_base + i * CORE_PITCH for i, net in enumerate(core_nets)
 grid_base = core_base + len(core_nets) * CORE_PITCH + 3.0
 
 reach = {net: [] for net in core_nets}
-x = (row_width - 700.0) / 2
+x = (row_width - 900.0) / 2
 for column in range(COLUMNS + 2):
     units = [(row_index, grid[(row_index, column)]) for row_index in range(ROWS + 2)]
+    # vss, p, the bit nodes, n: the two sides of an array never run side by side
+    rank = {"vss": 0, "p": 1, "n": 3}
     nets = sorted({net for _, (_, a, b) in units for net in (a, b)},
-                  key=lambda net: (net.endswith("n"), net != "vss", net))
+                  key=lambda net: (rank.get(net if net == "vss" or "_" in net else net[-1], 2), net[-1], net))
     channel = x + 11.6
-    track = {net: channel + i * PITCH for i, net in enumerate(nets)}
+    track = {net: channel + i * GRID_PITCH for i, net in enumerate(nets)}
     span = {net: [] for net in nets}
     for row_index, (side, top_net, bottom_net) in units:
         cell = unit(side)
@@ -412,7 +415,7 @@ for column in range(COLUMNS + 2):
         vertical(top, "metal4", track[net], core_track[net], max(ys))
         via(top, "via3", track[net], core_track[net])
         reach[net].append(track[net])
-    x = channel + len(nets) * PITCH + 0.8
+    x = channel + len(nets) * GRID_PITCH + 0.8
 
 # ---------------------------------------------------------------- core channel
 for px, py, net, metal in stubs:
