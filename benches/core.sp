@@ -45,11 +45,11 @@ cosc  osc   vss   10f
 .control
 set num_threads=1
 run
-* six periods once the amplitude has settled
+* four periods once the amplitude has settled
 let va = v(ap) - v(an)
-meas tran tfirst when va=0 rise=1 td=3u
-meas tran tlast when va=0 rise=7 td=3u
-let freq = 6/(tlast - tfirst)/1e6
+meas tran tfirst when va=0 rise=1 td=2.5u
+meas tran tlast when va=0 rise=5 td=2.5u
+let freq = 4/(tlast - tfirst)/1e6
 echo master_mhz = $&freq
 .endc
 .end

@@ -129,9 +129,8 @@ def tap_strip(cell, x1, x2, well):
     while x < x2 - 0.2:
         rect(cell, "cont", x - 0.08, -1.48, x + 0.08, -1.32)
         x += 0.5
-    if well:
-        return
-    rect(cell, "psd", x1 - 0.1, -1.7, x2 + 0.1, -1.1)
+    if not well:
+        rect(cell, "psd", x1 - 0.1, -1.7, x2 + 0.1, -1.1)
 
 
 def leaf(name, ports, nmos_group, pmos_group, resistors):
@@ -141,7 +140,6 @@ def leaf(name, ports, nmos_group, pmos_group, resistors):
         if not group:
             continue
         start = x
-        vertical(cell, "metal2", x + 0.15, -1.4, -1.4)
         via(cell, "via1", x + 0.15, -1.4)
         pins.append((x + 0.15, -1.4, supply))
         x += GAP
