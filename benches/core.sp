@@ -4,6 +4,8 @@
 * Master frequency of the core at code 14
 * ============================================================================
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/bias.spice
+.include ../cells/comparator.spice
 .param vdd=1.2
 
 * ---------------------------------------------------------------- supplies, bias
@@ -30,12 +32,14 @@ xd1   b1    l1    vdd vss sg13g2_buf_4
 xd0   b0    l0    vdd vss sg13g2_buf_4
 
 * ---------------------------------------------------------------- core and its neighbours
-xcore v1p v1n v3p v3n x2p x2n vcmfb1 vcmfb3 ap an b4 b3 b2 b1 b0
+* The load gates of V3 follow those of V1, whose units match.
+xcore v1p v1n v3p v3n x2p x2n vcmfb1 vcmfb1 ap an b4 b3 b2 b1 b0
 + osc_en vbn vbn_m vcn vcp vcm vdd vss core
-* terminations hold the section's outer nodes, as the ladder's units do
-xt1   v1p v1n v1n v1p vcmfb1 vbn vcn vcp vdd vss gm
-xt3   v3p v3n v3n v3p vcmfb3 vbn vcn vcp vdd vss gm
-xcm3  v3p v3n vcm vcmfb3 vbn vdd vss cmfb
+* terminations of V1 and V3 to vcm, 1/G differential as a terminating unit gives
+xr1p  v1p   vcm   vss rppd w=1u l=38u b=0
+xr1n  v1n   vcm   vss rppd w=1u l=38u b=0
+xr3p  v3p   vcm   vss rppd w=1u l=38u b=0
+xr3n  v3n   vcm   vss rppd w=1u l=38u b=0
 xcomp ap an osc osc_en vbn_m vdd vss comparator
 cosc  osc   vss   10f
 

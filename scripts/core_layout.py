@@ -114,10 +114,12 @@ def pmos(w, l, ng, d, g, s):
 
 
 # ---------------------------------------------------------------- leaf cells
-# A leaf holds an nmos group over a ptap strip, a pmos group in one NWell over
-# an ntap strip, and resistors, all in one row. Every pin rises on Metal2 to
-# its net's Metal3 track in the channel above, and each port leaves the
-# channel upwards in a column right of the devices.
+# A leaf has two tiers of devices with a channel between them. A tier holds
+# groups side by side: nmos over a ptap strip, pmos in one NWell over an ntap
+# strip, or resistors. The upper tier is mirrored, so every pin faces the
+# channel. Lower pins run on Metal2 and upper pins on Metal4 to their net's
+# Metal3 track, so the two never meet. Each port leaves the channel upwards
+# on Metal2 in a column right of both tiers.
 PITCH = 0.5
 GAP = 0.8
 
@@ -133,44 +135,70 @@ def tap_strip(cell, x1, x2, well):
         rect(cell, "psd", x1 - 0.1, -1.7, x2 + 0.1, -1.1)
 
 
-def leaf(name, ports, nmos_group, pmos_group, resistors):
+def tier(name, groups):
     cell = layout.create_cell(name)
     pins, top, x = [], 0.0, 0.0
-    for group, supply in ((nmos_group, "vss"), (pmos_group, "vdd")):
-        if not group:
+    for group in groups:
+        if isinstance(group[0], Res):
+            for resistor in group:
+                width, height, device_pins = resistor.draw(cell, x)
+                pins += device_pins
+                top = max(top, height)
+                x += width + 1.2
+            x += 0.3
             continue
+        supply = "vdd" if group[0].kind == "pmos" else "vss"
         start = x
         via(cell, "via1", x + 0.15, -1.4)
         pins.append((x + 0.15, -1.4, supply))
         x += GAP
+        group_top = 0.0
         for device in group:
             width, height, device_pins = device.draw(cell, x)
             pins += device_pins
-            top = max(top, height)
+            group_top = max(group_top, height)
             x += width + GAP
+        top = max(top, group_top)
         tap_strip(cell, start - 0.1, x - GAP + 0.3, supply == "vdd")
         if supply == "vdd":
-            rect(cell, "nwell", start - 0.5, -2.0, x - GAP + 0.7, top + 0.5)
+            rect(cell, "nwell", start - 0.5, -2.0, x - GAP + 0.7, group_top + 0.5)
         x += 1.5
-    for resistor in resistors:
-        width, height, device_pins = resistor.draw(cell, x)
-        pins += device_pins
-        top = max(top, height)
-        x += width + 1.2
+    return cell, pins, x, top
+
+
+def leaf(name, ports, lower, upper=()):
+    cell = layout.create_cell(name)
+    lower_cell, pins, width, top = tier(name + "_lower", lower)
+    place(cell, lower_cell, 0, 0)
+    upper_cell, raised, upper_width, upper_top = tier(name + "_upper", upper) if upper else (None, [], 0, 0)
 
     # channel
-    nets = sorted({net for _, _, net in pins} | set(ports), key=lambda n: (n not in ports, n))
+    nets = sorted({net for _, _, net in pins + raised} | set(ports), key=lambda n: (n not in ports, n))
     base = top + 1.0
     track = {net: base + i * PITCH for i, net in enumerate(nets)}
     height = base + len(nets) * PITCH + 0.5
+    if upper:
+        mirror = height + upper_top
+        cell.insert(db.DCellInstArray(upper_cell.cell_index(), db.DTrans(db.DTrans.M0, 0, mirror)))
+        raised = [(px, mirror - py, net) for px, py, net in raised]
+        width = max(width, upper_width)
+        height = mirror + 2.5
     reach = {net: [] for net in nets}
     for px, py, net in pins:
         vertical(cell, "metal2", px, py, track[net])
         via(cell, "via2", px, track[net])
         reach[net].append(px)
+    for px, py, net in raised:
+        for metal in ("metal2", "metal3"):
+            rect(cell, metal, px - 0.13, py - 0.28, px + 0.13, py + 0.28)
+        via(cell, "via2", px, py)
+        via(cell, "via3", px, py)
+        vertical(cell, "metal4", px, py, track[net])
+        via(cell, "via3", px, track[net])
+        reach[net].append(px)
     port_x = {}
     for i, net in enumerate(ports):
-        px = x + i * PITCH
+        px = width + i * PITCH
         port_x[net] = px
         vertical(cell, "metal2", px, track[net], height)
         via(cell, "via2", px, track[net])
@@ -178,18 +206,21 @@ def leaf(name, ports, nmos_group, pmos_group, resistors):
     for net, xs in reach.items():
         if xs:
             rect(cell, "metal3", min(xs) - 0.145, track[net] - 0.1, max(xs) + 0.145, track[net] + 0.1)
-    cell.port_x, cell.height, cell.width = port_x, height, x + len(ports) * PITCH
+    cell.port_x, cell.height, cell.width = port_x, height, width + len(ports) * PITCH
     return cell
 
 
 # ---------------------------------------------------------------- gm unit
 # ports in track order, the differential pairs kept apart
 GM_PORTS = ["inp", "vcmfb", "inn", "vbn", "outp", "vcp", "outn", "vdd", "vss"]
-gm = leaf("gm", GM_PORTS, [
+# The tail is drawn as two halves of 15 fingers, one in each tier.
+gm = leaf("gm", GM_PORTS, [[
     nmos(20, 1, 4, "d1", "inp", "s1"), nmos(20, 1, 4, "d2", "inn", "s2"),
     nmos(20, 1, 4, "outn", "g1", "d1"), nmos(20, 1, 4, "outp", "g2", "d2"),
     nmos(20, 1, 4, "g1", "d1", "s1"), nmos(20, 1, 4, "g2", "d2", "s2"),
-    nmos(60, 1, 30, "tail", "vbn", "vss"),
+    nmos(30, 1, 15, "tail", "vbn", "vss"),
+]], [[
+    nmos(30, 1, 15, "tail", "vbn", "vss"),
 ], [
     pmos(0.3, 0.5, 1, "g1", "vcmfb", "a1"), pmos(0.3, 0.5, 1, "g2", "vcmfb", "a2"),
     pmos(8, 0.5, 2, "b1", "vcmfb", "a1"), pmos(8, 0.5, 2, "b2", "vcmfb", "a2"),
@@ -197,29 +228,35 @@ gm = leaf("gm", GM_PORTS, [
 ], [
     Res(1, 22, "s1", "tail"), Res(1, 22, "s2", "tail"),
     Res(1, 26, "vdd", "a1"), Res(1, 26, "vdd", "a2"),
-])
+]])
 
 # ---------------------------------------------------------------- CMFB amplifier
-# The 98 um replica resistor is drawn as four series segments to keep the row low.
+# The 98 um replica resistor is drawn as four series segments to keep the leaf low.
 CMFB_PORTS = ["outp", "vcm", "outn", "vcmfb", "vbn", "vdd", "vss"]
-cmfb = leaf("cmfb", CMFB_PORTS, [
-    nmos(4, 1, 2, "ta", "vbn", "vss"), nmos(4, 1, 2, "tb", "vbn", "vss"),
+cmfb = leaf("cmfb", CMFB_PORTS, [[
+    nmos(4, 1, 2, "ta", "vbn", "vss"),
     nmos(1, 5, 1, "vdd", "outp", "ta"), nmos(1, 5, 1, "vcmfb", "vcm", "ta"),
-    nmos(1, 5, 1, "vdd", "outn", "tb"), nmos(1, 5, 1, "vcmfb", "vcm", "tb"),
     nmos(3, 1, 1, "vcmfb", "vbn", "vss"),
+]], [[
+    nmos(4, 1, 2, "tb", "vbn", "vss"),
+    nmos(1, 5, 1, "vdd", "outn", "tb"), nmos(1, 5, 1, "vcmfb", "vcm", "tb"),
 ], [
     pmos(2.2, 0.5, 1, "vcmfb", "vcmfb", "ad"),
 ], [
     Res(1, 24.5, "vdd", "r1"), Res(1, 24.5, "r1", "r2"),
     Res(1, 24.5, "r2", "r3"), Res(1, 24.5, "r3", "ad"),
-])
+]])
 
 # ---------------------------------------------------------------- limiter, start, phase lead
 EXTRA_PORTS = ["ap", "vbn_m", "an", "vcmfba", "bp", "vcmfbb", "bn", "osc_en", "x2p", "vcm", "x2n", "vcp",
                "x2ap", "vdd", "x2an", "vss"]
-extra = leaf("extra", EXTRA_PORTS, [
+extra = leaf("extra", EXTRA_PORTS, [[
     nmos(20, 0.5, 4, "ap", "an", "sl1"), nmos(20, 0.5, 4, "an", "ap", "sl2"),
     nmos(20, 1, 4, "tl", "vbn_m", "vss"),
+], [
+    Res(0.5, 2, "sl1", "tl"), Res(0.5, 2, "sl2", "tl"),
+    Res(4, 0.8, "x2p", "x2ap"), Res(4, 0.8, "x2n", "x2an"),
+]], [[
     nmos(0.5, 0.13, 1, "osc_enb", "osc_en", "vss"),
     nmos(1, 0.13, 1, "ap", "osc_enb", "vcm"), nmos(1, 0.13, 1, "an", "osc_enb", "vcp"),
     nmos(1, 0.13, 1, "bp", "osc_enb", "vcm"), nmos(1, 0.13, 1, "bn", "osc_enb", "vcm"),
@@ -227,13 +264,10 @@ extra = leaf("extra", EXTRA_PORTS, [
     pmos(2, 2, 1, "ap", "vcmfba", "vdd"), pmos(2, 2, 1, "an", "vcmfba", "vdd"),
     pmos(1, 0.13, 1, "osc_enb", "osc_en", "vdd"),
     pmos(1, 0.13, 1, "vcmfba", "osc_en", "vdd"), pmos(1, 0.13, 1, "vcmfbb", "osc_en", "vdd"),
-], [
-    Res(0.5, 2, "sl1", "tl"), Res(0.5, 2, "sl2", "tl"),
-    Res(4, 0.8, "x2p", "x2ap"), Res(4, 0.8, "x2n", "x2an"),
-])
+]])
 
 # ---------------------------------------------------------------- row end dummy
-dummy = leaf("dummy", ["vss"], [nmos(20, 1, 4, "vss", "vss", "vss")], [], [])
+dummy = leaf("dummy", ["vss"], [[nmos(20, 1, 4, "vss", "vss", "vss")]])
 
 
 # ---------------------------------------------------------------- bit switches
@@ -252,7 +286,7 @@ def switch(width, fingers):
     key = (width, fingers)
     if key not in switch_cells:
         switch_cells[key] = leaf(f"switch_{len(switch_cells)}", ["x", "b", "vss"],
-                                 [nmos(width, 0.13, fingers, "x", "b", "vss")], [], [])
+                                 [[nmos(width, 0.13, fingers, "x", "b", "vss")]])
     return switch_cells[key]
 
 
@@ -367,7 +401,7 @@ for cell, nets in row:
     place(top, cell, x, 0)
     for port, px in cell.port_x.items():
         stubs.append((x + px, cell.height, nets.get(port, port), "metal2"))
-    x += cell.width + 3.0
+    x += cell.width + 1.5
 row_width = x
 
 # ---------------------------------------------------------------- capacitor grid
@@ -390,14 +424,19 @@ core_base = max(cell.height for cell, _ in row) + 2.0
 core_track = {net: core_base + i * CORE_PITCH for i, net in enumerate(core_nets)}
 grid_base = core_base + len(core_nets) * CORE_PITCH + 3.0
 
-reach = {net: [] for net in core_nets}
-x = (row_width - 900.0) / 2
+# vss, p, the bit nodes, n: the two sides of an array never run side by side
+RANK = {"vss": 0, "p": 1, "n": 3}
+columns = []
 for column in range(COLUMNS + 2):
     units = [(row_index, grid[(row_index, column)]) for row_index in range(ROWS + 2)]
-    # vss, p, the bit nodes, n: the two sides of an array never run side by side
-    rank = {"vss": 0, "p": 1, "n": 3}
     nets = sorted({net for _, (_, a, b) in units for net in (a, b)},
-                  key=lambda net: (rank.get(net if net == "vss" or "_" in net else net[-1], 2), net[-1], net))
+                  key=lambda net: (RANK.get(net if net == "vss" or "_" in net else net[-1], 2), net[-1], net))
+    columns.append((units, nets))
+grid_width = sum(11.6 + len(nets) * GRID_PITCH + 0.8 for _, nets in columns)
+
+reach = {net: [] for net in core_nets}
+x = (row_width - grid_width) / 2
+for units, nets in columns:
     channel = x + 11.6
     track = {net: channel + i * GRID_PITCH for i, net in enumerate(nets)}
     span = {net: [] for net in nets}
