@@ -35,11 +35,14 @@ xd0   b0    l0    vdd vss sg13g2_buf_4
 * The load gates of V3 follow those of V1, whose units match.
 xcore v1p v1n v3p v3n x2p x2n vcmfb1 vcmfb1 ap an b4 b3 b2 b1 b0
 + osc_en vbn vbn_m vcn vcp vcm vdd vss core
-* terminations of V1 and V3 to vcm, 1/G differential as a terminating unit gives
-xr1p  v1p   vcm   vss rppd w=1u l=38u b=0
-xr1n  v1n   vcm   vss rppd w=1u l=38u b=0
-xr3p  v3p   vcm   vss rppd w=1u l=38u b=0
-xr3n  v3n   vcm   vss rppd w=1u l=38u b=0
+* terminations of V1 and V3, 1/G differential as a terminating unit gives
+* V3 returns to a reference at vdd/2 in place of the ladder's CMFB there. No
+* termination returns to vcm, which is too weak a line to take their current.
+xr1p  v1p   v1m   vss rppd w=1u l=38u b=0
+xr1n  v1n   v1m   vss rppd w=1u l=38u b=0
+xr3p  v3p   vt    vss rppd w=1u l=38u b=0
+xr3n  v3n   vt    vss rppd w=1u l=38u b=0
+vt    vt    0     {vdd/2}
 xcomp ap an osc osc_en vbn_m vdd vss comparator
 cosc  osc   vss   10f
 
