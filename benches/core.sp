@@ -13,6 +13,8 @@ vdd   vdd   0     {vdd}
 vss   vss   0     0
 iref  ibias vss   10u
 rref  ibias vss   10meg
+* pad and line of the bias pin
+cpad  ibias vss   1p
 ven   en    0     {vdd}
 * master enabled at 1 us, through the logic's output resistance
 vosc  oscg  0     pwl(0 0 1u 0 1.001u {vdd})
