@@ -19,7 +19,7 @@ xs4  vcmfb vcm  tb  vss sg13_lv_nmos w=1u l=5u ng=1 ad=0.34p as=0.34p pd=2.7u ps
 xf   vcmfb vbn  vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.0p as=1.0p pd=6.7u ps=6.7u
 
 * replica of one load at a quarter of its current
-xrd  vdd  ad   vss  rppd w=1u l=98u b=0
+xrd  vdd  ad   vss  rppd w=1u l=75u b=0
 xd   vcmfb vcmfb ad vdd sg13_lv_pmos w=2.2u l=0.5u ng=1 ad=0.75p as=0.75p pd=5.1u ps=5.1u
 
 * wire loads, estimated

@@ -25,12 +25,15 @@ xm4  outp g2   d2   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps
 * The booster sits on the pair source, so the pair keeps Vds = Vgs(xa) at every corner.
 xa1  g1   d1   s1   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=32u
 xa2  g2   d2   s2   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=32u
-xx1  g1   vcmfb a1  vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xx2  g2   vcmfb a2  vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* Booster current 1.2 uA, so the pair keeps 0.13 V at ff, 70 C and 1.14 V, and
+* the booster is fast enough to hold the unit's excess phase near zero.
+xx1  g1   vcmfb a1  vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+xx2  g2   vcmfb a2  vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 
 * PMOS loads, small gates keep the CMFB pole high
-xr3  vdd  a1   vss  rppd w=1u l=26u b=0
-xr4  vdd  a2   vss  rppd w=1u l=26u b=0
+* Degeneration of 20 um leaves the loads their headroom at 1.14 V and 70 C.
+xr3  vdd  a1   vss  rppd w=1u l=20u b=0
+xr4  vdd  a2   vss  rppd w=1u l=20u b=0
 xm7  b1   vcmfb a1  vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.5p as=2.7p pd=8.8u ps=10.7u
 xm8  b2   vcmfb a2  vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.5p as=2.7p pd=8.8u ps=10.7u
 
