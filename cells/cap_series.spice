@@ -5,7 +5,7 @@
 * cu  differential LSB, this side carries 2*cu per unit
 * cf  differential fixed MIM, this side carries 2*cf
 * ws  switch width per pF of bit capacitance
-.subckt cap_series a b b4 b3 b2 b1 b0 vss cu=10f cf=0.5p ws=55u
+.subckt cap_series a b b4 b3 b2 b1 b0 vss cu=10f cf=0.5p ws=70u
 .param ca=1.5e-15 cp=40e-18
 .param side_fixed='(-4*cp+sqrt(16*cp*cp+4*ca*2*cf))/(2*ca)*1e-6'
 .param side0='(-4*cp+sqrt(16*cp*cp+4*ca*2*cu))/(2*ca)*1e-6'
@@ -13,7 +13,7 @@
 .param side2='(-4*cp+sqrt(16*cp*cp+4*ca*8*cu))/(2*ca)*1e-6'
 .param side3='(-4*cp+sqrt(16*cp*cp+4*ca*16*cu))/(2*ca)*1e-6'
 .param side4='(-4*cp+sqrt(16*cp*cp+4*ca*32*cu))/(2*ca)*1e-6'
-* Ron below 1/(300 w C) at 3.2 MHz and ss_cold; 9.1 kohm um at Vgs = 0.54 V, L = 0.5 um
+* Ron below 1/(300 w C) at 3.2 MHz at ss_cold and ss_hot, L = 0.5 um
 .param wsw0='max(1u, ws*2*cu*1e12)'
 .param wsw1='max(1u, ws*4*cu*1e12)'
 .param wsw2='max(1u, ws*8*cu*1e12)'
