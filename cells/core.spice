@@ -34,16 +34,19 @@ xcmb bp bn vcm vcmfbb vbn_m vdd vss cmfb
 xca ap an b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnomm} cf={0.60*cnomm-para} cg={0.24*cnomm}
 xcb bp bn b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnomm} cf={0.60*cnomm-parb} cg={0.24*cnomm}
 
-* degenerated cross-coupled limiter, small-signal conductance just above the damping unit's
-xl1 ap an sl1 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
-xl2 an ap sl2 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
-xrl1 sl1 tl vss rppd w=0.5u l=2u
-xrl2 sl2 tl vss rppd w=0.5u l=2u
+* Undegenerated cross-coupled limiter, 10 uA, in weak inversion. Its
+* conductance stays well above the damping unit's at every corner, so the
+* amplitude is set by its tail current over the damping conductance.
+xl1 ap an tl vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
+xl2 an ap tl vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
 * tail 10 uA, ten reference devices wide
 xlt tl vbn_m vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
-* matching supply into node A
-xlp1 ap vcmfba vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-xlp2 an vcmfba vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* Feed the limiter's current from copies of the unit loads, so the CMFB of
+* node A only trims it. Sized 20 percent above a third of a load.
+xlr1 vdd la1 vss rppd w=1u l=50u b=0
+xlr2 vdd la2 vss rppd w=1u l=50u b=0
+xlp1 ap vcmfba la1 vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 ad=1.1p as=1.1p pd=7.1u ps=7.1u
+xlp2 an vcmfba la2 vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 ad=1.1p as=1.1p pd=7.1u ps=7.1u
 
 * ---------------------------------------------------------------- start
 * loads off and node A precharged while the master sleeps
