@@ -170,6 +170,38 @@ def settle_time(time, value, start, tolerance=0.1, final_periods=6):
     return settled - start, final
 
 
+def window_mean(time, value, start, stop):
+    """Time average of a waveform from start to stop, by the trapezoid rule."""
+    time, value = _checked(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(grid, time, value)
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+# ---------------------------------------------------------------- loops
+def phase_margin(freq, loop):
+    """Phase margin and unity-gain frequency of a complex loop gain, at its first fall through unity."""
+    freq = np.asarray(freq, float)
+    loop = np.asarray(loop, complex)
+    if freq.ndim != 1 or loop.shape != freq.shape or freq.size < 3:
+        raise MeasureError("need a frequency sweep and a loop gain of equal length, three points or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the loop gain holds a value that is not a number, or the sweep does not rise")
+    size = np.log(np.maximum(np.abs(loop), 1e-300))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    falls = np.nonzero((size[:-1] >= 0) & (size[1:] < 0))[0]
+    if not falls.size:
+        raise MeasureError("the loop gain never falls through unity")
+    index = falls[0]
+    share = size[index] / (size[index] - size[index + 1])
+    unity = math.exp(math.log(freq[index]) + share * math.log(freq[index + 1] / freq[index]))
+    margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+    return float((margin + 180) % 360 - 180), unity
+
+
 def worst(values):
     """The largest of figures where larger is worse; any missing one fails."""
     values = [float(value) for value in values]

@@ -147,6 +147,66 @@ def test_settle_time_of_growing_wave_fails():
         measure.settle_time(time, np.exp(time / 2e-6) * np.sin(2 * math.pi * 2e6 * time), 0)
 
 
+def test_window_mean_of_offset_sine():
+    time = np.linspace(0, 10e-6, 20001)
+    wave = -0.04 + 0.15 * np.sin(2 * math.pi * 2e6 * time)
+    assert measure.window_mean(time, wave, 2e-6, 9e-6) == pytest.approx(-0.04, abs=1e-4)
+
+
+def test_window_mean_sees_a_step_late_in_the_window():
+    time = np.linspace(0, 10e-6, 10001)
+    step = np.where(time < 8e-6, 0.0, 0.01)
+    assert measure.window_mean(time, step, 6e-6, 10e-6) == pytest.approx(0.005, rel=2e-3)
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, np.zeros_like(time), 5e-6, 12e-6)
+
+
+# ---------------------------------------------------------------- loops
+def two_pole_loop(sign=1):
+    freq = np.logspace(2, 10, 801)
+    s = 2j * math.pi * freq
+    return freq, sign * 1000 / ((1 + s / (2 * math.pi * 1e4)) * (1 + s / (2 * math.pi * 1e7)))
+
+
+def test_phase_margin_of_two_poles():
+    # unity at 7.86 MHz, where the poles take 89.93 and 38.17 degrees
+    margin, unity = measure.phase_margin(*two_pole_loop())
+    assert unity == pytest.approx(7.861e6, rel=2e-3)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(unity / 1e4) + math.atan(unity / 1e7)), abs=0.1)
+
+
+def test_phase_margin_of_positive_feedback_is_negative():
+    margin, _ = measure.phase_margin(*two_pole_loop(-1))
+    assert margin == pytest.approx(51.9 - 180, abs=0.2)
+
+
+def test_phase_margin_halves_with_a_gain_of_ten():
+    freq, loop = two_pole_loop()
+    assert measure.phase_margin(freq, 10 * loop)[0] < 20
+
+
+def test_loop_below_unity_fails():
+    freq, loop = two_pole_loop()
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, loop / 1e4)
+
+
+def test_garbled_loop_fails():
+    freq, loop = two_pole_loop()
+    loop[5] = complex("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, loop)
+
+
+@pytest.mark.parametrize("margins", [[64.2, 71.0], [71.0, 64.2]])
+def test_smallest_margin_in_either_order(margins):
+    assert -measure.worst([-margin for margin in margins]) == 64.2
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "absent.txt", 2)
