@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref ibias vss 10u
 rref ibias vss 10meg
-ven en 0 {vdd}
+ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 vosc osc_en 0 0
 vin_cm icm 0 0.6
 rsp inp icm 1k
@@ -33,9 +33,16 @@ xladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an vbn vbn_m vcn vcp vcm vdd 
 
 .control
 set num_threads=1
-op
-let out_mv = 1000 * (v(outp) - v(outn))
-let cm_v = (v(outp) + v(outn)) / 2
-print out_mv cm_v
+* Settle from power-up instead of an operating point, because Newton and its
+* stepping do not converge on the whole ladder.
+tran 20n 24u 0 100n uic
+let vout = v(outp) - v(outn)
+meas tran out_avg avg vout from=20u to=24u
+meas tran out_early avg vout from=16u to=20u
+meas tran cm_avg avg v(outp) from=20u to=24u
+let out_mv = 1000 * out_avg
+let drift_mv = 1000 * (out_avg - out_early)
+let cm_v = cm_avg
+print out_mv drift_mv cm_v
 .endc
 .end

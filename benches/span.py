@@ -1,0 +1,119 @@
+# ============================================================================
+# span.py
+# Tuning span of the ladder, and its largest switches
+# ============================================================================
+import re
+
+import measure
+import spicedeck as sd
+
+CODES = (0, 31)
+SETTLE_US = 20
+
+
+def ladder_deck(header, netlist, vdd, code, analysis):
+    return f"""
+.include {header}
+.include {netlist}
+.include {sd.STDCELLS}
+{sd.project_cells("ladder")}
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref ibias vss 10u
+rref ibias vss 10meg
+vin_cm icm 0 0.6
+rsp inp srcp 1k
+rsn inn srcn 1k
+cpp outp vss 0.5p
+cpn outn vss 0.5p
+{sd.code_drivers(vdd, code)}
+vosc osc_en 0 0
+xbias ibias en osc_en vbn vbn_m vcn vcp vcm vdd vss bias
+xladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an vbn vbn_m vcn vcp vcm vdd vss ladder
+{analysis}
+"""
+
+
+def settle(header, netlist, folder, vdd, code):
+    """Node voltages at the end of a power-up transient, as nodesets."""
+    analysis = f"""
+ven en 0 pwl(0 0 1u 0 1.01u {vdd})
+vsp srcp icm 0
+vsn srcn icm 0
+.control
+set num_threads=1
+stop when time > {SETTLE_US - 0.1}u
+tran 20n {SETTLE_US}u 0 100n uic
+wrnodev settled.ic
+.endc
+"""
+    sd.run(folder, f"settle{code}", ladder_deck(header, netlist, vdd, code, analysis))
+    text = (folder / "settled.ic").read_text()
+    nodesets = re.findall(r"(?m)^\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", text)
+    if len(nodesets) < 100:
+        raise sd.SimulationError(f"the settled state of code {code} holds only {len(nodesets)} nodes")
+    (folder / "settled.ic").unlink()
+    return "\n".join(f".nodeset {node}={level}" for node, level in nodesets)
+
+
+def response(header, netlist, folder, vdd, code):
+    """Ladder gain in AC, the operating point found by Newton from the settled state."""
+    analysis = f"""
+ven en 0 {vdd}
+vsp srcp icm dc 0 ac 0.5
+vsn srcn icm dc 0 ac -0.5
+{settle(header, netlist, folder, vdd, code)}
+.ac dec 200 50k 20meg
+.control
+set num_threads=1
+set wr_singlescale
+run
+wrdata response.txt vdb(outp, outn)
+.endc
+"""
+    text = sd.run(folder, f"response{code}", ladder_deck(header, netlist, vdd, code, analysis))
+    if "Transient op" in text:
+        raise sd.SimulationError(f"the operating point at code {code} needed the transient fallback")
+    data = measure.read_table(folder / "response.txt", 2)
+    (folder / "response.txt").rename(folder / f"response{code}.txt")
+    return measure.edge(data[:, 0], data[:, 1])
+
+
+def switches(header, netlist, folder, vdd):
+    """On-resistance of the C3 bit 4 shunt switch and the C2 bit 4 series switch, as sized in the arrays."""
+    shunt = 13e-6 * 32 * 0.02 * 6.05
+    series = 70e-6 * 32 * 0.02 * 1.28
+    body = f"""
+.include {header}
+vdd vdd 0 {vdd}
+vrsd rsd 0 1m
+xrs rsd vdd 0 0 sg13_lv_nmos w={shunt} l=0.13u ng=8 ad={shunt * 0.19e-6} as={shunt * 0.23e-6} pd={shunt + 3.04e-6} ps={1.25 * shunt + 3.4e-6}
+vrcm rcm 0 0.6
+vrsr rsr rcm 1m
+xrr rsr vdd rcm 0 sg13_lv_nmos w={series} l=0.5u ng=8 ad={series * 0.19e-6} as={series * 0.23e-6} pd={series + 3.04e-6} ps={1.25 * series + 3.4e-6}
+.control
+set num_threads=1
+op
+let ron_shunt = 1m / abs(i(vrsd))
+let ron_series = 1m / abs(i(vrsr))
+echo ron_shunt = $&ron_shunt
+echo ron_series = $&ron_series
+.endc
+"""
+    text = sd.run(folder, "switches", body)
+    return sd.value(text, "ron_shunt"), sd.value(text, "ron_series")
+
+
+def bench():
+    header, netlist, folder, vdd, corner = sd.environment()
+    shunt, series = switches(header, netlist, folder, vdd)
+    yield f"ron_shunt_ohm = {shunt:.2f}"
+    yield f"ron_series_ohm = {series:.2f}"
+    edges = {code: response(header, netlist, folder, vdd, code) for code in CODES}
+    yield f"edge0_mhz = {edges[0] / 1e6:.4f}"
+    yield f"edge31_mhz = {edges[31] / 1e6:.4f}"
+    yield f"ratio = {edges[0] / edges[31]:.4f}"
+
+
+if __name__ == "__main__":
+    sd.main(bench)
