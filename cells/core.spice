@@ -19,9 +19,9 @@ xcm1 v1p v1n vcm vcmfb1 vbn vdd vss cmfb
 xcm2 x2p x2n vcm vcmfb2 vbn vdd vss cmfb
 * parasitic share taken off the fixed MIM
 xc1  v1p v1n b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnom1} cf={0.60*cnom1-par1} cg={0.24*cnom1}
-* phase lead, 60 ohm a side, cancels the gyrator's excess phase at the edge
-xrz1 x2p x2ap vss rppd w=4u l=0.8u b=0
-xrz2 x2n x2an vss rppd w=4u l=0.8u b=0
+* phase lead, 38 ohm a side, cancels the gyrator's excess phase at the edge
+xrz1 x2p x2ap vss rppd w=6.3u l=0.8u b=0
+xrz2 x2n x2an vss rppd w=6.3u l=0.8u b=0
 xcl2 x2ap x2an b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnoml2} cf={0.60*cnoml2-par2} cg={0.24*cnoml2}
 
 * ---------------------------------------------------------------- master

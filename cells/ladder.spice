@@ -34,9 +34,9 @@ xg34 v3p v3n x4p x4n vcmfb4 vbn vcn vcp vdd vss gm
 xg54 outp outn x4n x4p vcmfb4 vbn vcn vcp vdd vss gm
 xg43 x4p x4n v3n v3p vcmfb3 vbn vcn vcp vdd vss gm
 xg45 x4p x4n outp outn vcmfb5 vbn vcn vcp vdd vss gm
-* phase lead, 40 ohm a side, as at X2
-xrz1 x4p x4ap vss rppd w=4u l=0.5u b=0
-xrz2 x4n x4an vss rppd w=4u l=0.5u b=0
+* phase lead, 25 ohm a side, as at X2
+xrz1 x4p x4ap vss rppd w=6.3u l=0.5u b=0
+xrz2 x4n x4an vss rppd w=6.3u l=0.5u b=0
 xcl4 x4ap x4an b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnoml4} cf={0.60*cnoml4-parl4} cg={0.24*cnoml4}
 xcm4 x4p x4n vcm vcmfb4 vbn vdd vss cmfb
 
