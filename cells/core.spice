@@ -42,11 +42,11 @@ xl2 an ap tl vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4
 * tail 10 uA, ten reference devices wide
 xlt tl vbn_m vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
 * Feed the limiter's current from copies of the unit loads, so the CMFB of
-* node A only trims it. Sized 20 percent above a third of a load.
-xlr1 vdd la1 vss rppd w=1u l=50u b=0
-xlr2 vdd la2 vss rppd w=1u l=50u b=0
-xlp1 ap vcmfba la1 vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 ad=1.1p as=1.1p pd=7.1u ps=7.1u
-xlp2 an vcmfba la2 vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 ad=1.1p as=1.1p pd=7.1u ps=7.1u
+* node A only trims it. Sized 30 percent above a third of a load.
+xlr1 vdd la1 vss rppd w=1u l=46u b=0
+xlr2 vdd la2 vss rppd w=1u l=46u b=0
+xlp1 ap vcmfba la1 vdd sg13_lv_pmos w=3.5u l=0.5u ng=1 ad=1.2p as=1.2p pd=7.7u ps=7.7u
+xlp2 an vcmfba la2 vdd sg13_lv_pmos w=3.5u l=0.5u ng=1 ad=1.2p as=1.2p pd=7.7u ps=7.7u
 
 * ---------------------------------------------------------------- start
 * loads off and node A precharged while the master sleeps
