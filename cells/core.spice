@@ -21,9 +21,9 @@ xcm2 x2p x2n vcm vcmfb2 vbn vdd vss cmfb
 xc1  v1p v1n b4 b3 b2 b1 b0 vss cap_units wu=9.25u cu={0.02*cnom1}
 * trim, 0.60 cnom1 - par1 less 13 units, 99 fF
 xc1t v1p v1n cap_cmim w=8.08u l=8.08u
-* phase lead, 60 ohm a side, cancels the gyrator's excess phase at the edge
-xrz1 x2p x2ap vss rppd w=4u l=0.8u b=0
-xrz2 x2n x2an vss rppd w=4u l=0.8u b=0
+* phase lead, 38 ohm a side, cancels the gyrator's excess phase at the edge
+xrz1 x2p x2ap vss rppd w=6.3u l=0.8u b=0
+xrz2 x2n x2an vss rppd w=6.3u l=0.8u b=0
 xcl2 x2ap x2an b4 b3 b2 b1 b0 vss cap_units wu=8.94u cu={0.02*cnoml2}
 * 14th unit, 0.5 percent below 0.60 cnoml2 - par2
 xcl2f x2ap x2an cap_cmim w=8.94u l=8.94u
@@ -42,16 +42,19 @@ xcb bp bn b4 b3 b2 b1 b0 vss cap_units wu=10.25u cu={0.02*cnomm}
 xcbf bp bn cap_cmim w=10.25u l=10.25u
 xcbt bp bn cap_cmim w=6.2u l=6.2u
 
-* degenerated cross-coupled limiter, small-signal conductance just above the damping unit's
-xl1 ap an sl1 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
-xl2 an ap sl2 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
-xrl1 sl1 tl vss rppd w=0.5u l=2u
-xrl2 sl2 tl vss rppd w=0.5u l=2u
+* Undegenerated cross-coupled limiter, 10 uA, in weak inversion. Its
+* conductance stays well above the damping unit's at every corner, so the
+* amplitude is set by its tail current over the damping conductance.
+xl1 ap an tl vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
+xl2 an ap tl vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
 * tail 10 uA, ten reference devices wide
 xlt tl vbn_m vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=31.4u
-* matching supply into node A
-xlp1 ap vcmfba vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-xlp2 an vcmfba vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* Feed the limiter's current from copies of the unit loads, so the CMFB of
+* node A only trims it. Sized 30 percent above a third of a load.
+xlr1 vdd la1 vss rppd w=1u l=46u b=0
+xlr2 vdd la2 vss rppd w=1u l=46u b=0
+xlp1 ap vcmfba la1 vdd sg13_lv_pmos w=3.5u l=0.5u ng=1 ad=1.2p as=1.2p pd=7.7u ps=7.7u
+xlp2 an vcmfba la2 vdd sg13_lv_pmos w=3.5u l=0.5u ng=1 ad=1.2p as=1.2p pd=7.7u ps=7.7u
 
 * ---------------------------------------------------------------- start
 * loads off and node A precharged while the master sleeps
