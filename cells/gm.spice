@@ -26,7 +26,7 @@ xm4  outp g2   d2   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps
 xa1  g1   d1   s1   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=32u
 xa2  g2   d2   s2   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=32u
 * Booster current 1.2 uA, so the pair keeps 0.13 V at ff, 70 C and 1.14 V, and
-* the booster is fast enough to hold the unit's excess phase near zero.
+* the faster booster cuts the unit's excess phase at the edge.
 xx1  g1   vcmfb a1  vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 xx2  g2   vcmfb a2  vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 
