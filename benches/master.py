@@ -91,9 +91,14 @@ def rewire(text, old, new, instance, positions, source_lines):
     raise sd.SimulationError(f"subcircuit {old} holds no instance {instance}")
 
 
-def loop_cells(netlist):
-    """Core with its node A and B sense inputs and one section booster opened for injection."""
-    text = netlist.read_text()
+def loop_cells():
+    """Core with its node A and B sense inputs and one section booster opened for injection.
+
+    The loops are opened in copies of the schematic core, because the drawn core is
+    simulated as a flat extracted netlist that holds no instance to open.
+    """
+    cells = sd.ROOT / "cells"
+    text = (cells / "gm.spice").read_text() + (cells / "core.spice").read_text()
     booster = rewire(subckt(text, "gm"), "gm", "gm_loop", "xa1", {2: "d1_loop"},
                      ["vloopg d1_loop d1 dc 0 ac {kg}"])
     core = subckt(text, "core")
@@ -104,7 +109,9 @@ def loop_cells(netlist):
     core = re.sub(r"(?im)^(xg12\s.*\s)gm\s*$", r"\1gm_loop", core)
     if "gm_loop" not in core:
         raise sd.SimulationError("the core holds no section unit xg12 to open")
-    return booster + "\n" + core
+    arrays = subckt(text, "cap_units").replace("cap_units", "cap_units_loop")
+    core = re.sub(r"(?im)\scap_units\b", " cap_units_loop", core)
+    return booster + "\n" + arrays + "\n" + core
 
 
 def run_loops(header, netlist, folder, vdd, code):
@@ -113,7 +120,7 @@ def run_loops(header, netlist, folder, vdd, code):
 .include {header}
 .include {netlist}
 .include {sd.STDCELLS}
-{loop_cells(netlist)}
+{loop_cells()}
 .param ka=0 kb=0 kg=0
 {supplies(vdd, code)}
 vosc osc_en 0 {vdd}
