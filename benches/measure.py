@@ -77,6 +77,17 @@ def edge(freq, gain_db, reference_hz=100e3, drop_db=0.3):
     return found
 
 
+def edge_error_pct(edge_hz, target_hz=2.55e6):
+    """Signed error of an edge against its target, in percent (positive when the edge is high)."""
+    try:
+        edge_hz, target_hz = float(edge_hz), float(target_hz)
+    except (TypeError, ValueError):
+        raise MeasureError(f"edge {edge_hz!r} is not a number") from None
+    if not (math.isfinite(edge_hz) and edge_hz > 0 and math.isfinite(target_hz) and target_hz > 0):
+        raise MeasureError(f"edge {edge_hz:g} Hz or target {target_hz:g} Hz is not a positive frequency")
+    return 100 * (edge_hz / target_hz - 1)
+
+
 def attenuation(freq, gain_db, at_hz, reference_hz=100e3):
     return gain_at(freq, gain_db, reference_hz) - gain_at(freq, gain_db, at_hz)
 

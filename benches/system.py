@@ -153,6 +153,7 @@ def bench():
     freq, gain = response(header, netlist, folder, vdd, code)
     edge = measure.edge(freq, gain)
     yield f"edge_mhz = {edge / 1e6:.4f}"
+    yield f"edge_error_pct = {measure.edge_error_pct(edge):.2f}"
     yield f"atten_5mhz_db = {measure.attenuation(freq, gain, 5e6):.2f}"
     yield f"ripple_db = {measure.ripple(freq, gain, edge):.3f}"
     yield f"gain_db = {measure.gain_at(freq, gain, 100e3):.3f}"

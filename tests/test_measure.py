@@ -79,6 +79,22 @@ def test_ripple_sees_inner_sag(sweep):
     assert measure.ripple(freq, sagged, measure.edge(freq, sagged)) > 0.9
 
 
+@pytest.mark.parametrize("edge, error", [(2.601e6, 2.0), (2.499e6, -2.0), (2.55e6, 0.0)])
+def test_edge_error_sign_and_size(edge, error):
+    assert measure.edge_error_pct(edge) == pytest.approx(error, abs=1e-9)
+
+
+def test_edge_error_of_prototype(sweep):
+    freq, gain = sweep
+    assert measure.edge_error_pct(measure.edge(freq * 1.03, gain, reference_hz=103e3)) == pytest.approx(3.0, abs=0.2)
+
+
+@pytest.mark.parametrize("bad", [None, "2.5e6 Hz", float("nan"), 0.0, -2.55e6])
+def test_edge_error_of_missing_or_garbled_edge_fails(bad):
+    with pytest.raises(measure.MeasureError):
+        measure.edge_error_pct(bad)
+
+
 def test_no_notch_fails():
     freq = np.logspace(5, 7, 101)
     with pytest.raises(measure.MeasureError):
