@@ -8,8 +8,8 @@ import spicedeck as sd
 COSIM = sd.ROOT / "build/cosim/tune_cosim.so"
 CAL_STOP_US = 76
 CAL_STEPS_NS = (10, 9, 11)
-# after done the clock alone costs about 1000 timepoints per microsecond
-IDLE_POINTS = 2500
+START_US = 1.0
+IDLE_US = 1.5
 FILTER_CELLS = ("ladder",)
 
 
@@ -53,11 +53,12 @@ def calibration_deck(header, netlist, vdd, step_ns):
 {sources(vdd)}
 vsp srcp icm 0
 vsn srcn icm 0
-vclk clkg 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
+* 4 ns edges let the step grow back after each corner; 1 ns edges cost 8 percent more timepoints.
+vclk clkg 0 pulse(0 {vdd} 20n 4n 4n 27.25n 62.5n)
 rclk clkg clk 100
 ven eng 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren eng en 100
-vstart startg 0 pwl(0 0 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0)
+vstart startg 0 pwl(0 0 {START_US}u 0 {START_US + 0.001}u {vdd} {START_US + 0.5}u {vdd} {START_US + 0.501}u 0)
 rstart startg start 100
 xtop inp inn outp outn clk ibias en start c4 c3 c2 c1 c0 done vcm vdd vss faithcutoff
 .save v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(start) i(vdd)
@@ -67,22 +68,25 @@ stop when v(done) > {vdd / 2}
 tran {step_ns}n {CAL_STOP_US}u
 let finished = v(done)[length(time) - 1] gt {vdd / 2}
 if finished
+  let idle_to = time[length(time) - 1] + {IDLE_US}u
   delete all
-  let last = length(time) + {IDLE_POINTS}
-  stop after $&last
+  stop when time > $&idle_to
   resume
 end
 let points = length(time)
 let stop_time = time[length(time) - 1]
-let idle_from = stop_time - 2u
+let idle_from = stop_time - 1u
 meas tran t_start when v(start)={vdd / 2} rise=1
 meas tran idd_a avg i(vdd) from=$&idle_from to=$&stop_time
 let code = (v(c4)[length(time) - 1] gt {vdd / 2}) * 16 + (v(c3)[length(time) - 1] gt {vdd / 2}) * 8 + (v(c2)[length(time) - 1] gt {vdd / 2}) * 4 + (v(c1)[length(time) - 1] gt {vdd / 2}) * 2 + (v(c0)[length(time) - 1] gt {vdd / 2})
 print code finished points stop_time idd_a
+let points_before_start = mean(time lt t_start) * points
+print points_before_start
 if finished
   meas tran t_done when v(done)={vdd / 2} rise=1
   let cal = t_done - t_start
-  print cal
+  let points_after_done = mean(time gt t_done) * points
+  print cal points_after_done
 end
 .endc
 """

@@ -42,5 +42,6 @@ cwb1 b1 vss 60f
 cwb0 b0 vss 60f
 cwoe osc_en vss 30f
 cwos osc vss 10f
-cwck clk vss 20f
+* The clock pin reaches only the logic, so its wire is the flow's to load.
+* A capacitor here makes each clock edge stiff and cost about 30 timepoints.
 .ends faithcutoff
