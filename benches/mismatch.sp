@@ -12,7 +12,7 @@ vss vss 0 0
 iref ibias vss 10u
 rref ibias vss 10meg
 ven en 0 {vdd}
-vosc oscg 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vosc oscg 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rosc oscg osc_en 100
 
 * ---------------------------------------------------------------- code 14, through buffers
@@ -39,11 +39,27 @@ cosc osc vss 10f
 .save v(v1p) v(v1n) v(ap) v(an)
 .control
 set num_threads=1
+
+* ---------------------------------------------------------------- operating point
+* Neither gmin nor source stepping converges for most samples, so every operating
+* point below is the end of a 20 us transient from power-up. The master's nodes
+* settle to within 10 uV there. The section has no termination in this bench, so
+* its barely damped differential mode can still ring by a few mV after 20 us.
+optran 0 0 0 50n 20u 0
+
+* ---------------------------------------------------------------- section
 ac lin 2001 1.5meg 3.5meg
 let phase = ph(v(v1p) - v(v1n))
 meas ac fsection when phase=0 fall=1
 set fsectionvalue = $&fsection
-tran 1n 7u 0 2n
+
+* ---------------------------------------------------------------- master
+tran 1n 6.5u 0 2n
+meas tran start_ap find v(ap) at=0
+meas tran start_an find v(an) at=0
+meas tran held_ap find v(ap) at=0.19u
+meas tran held_an find v(an) at=0.19u
+let drift_uv = 1e6 * max(abs(held_ap - start_ap), abs(held_an - start_an))
 let master = v(ap) - v(an)
 meas tran first when master=0 rise=4
 meas tran last when master=0 rise=12
@@ -51,6 +67,11 @@ let fmaster = 8 / (last - first)
 let ratio = fmaster / $fsectionvalue
 let fmaster_mhz = fmaster / 1e6
 let fsection_mhz = $fsectionvalue / 1e6
-print fmaster_mhz fsection_mhz ratio
+if drift_uv lt 20
+  print drift_uv fmaster_mhz fsection_mhz ratio
+else
+  echo "Error: the master's operating point was still drifting when osc_en rose"
+  print drift_uv
+end
 .endc
 .end
