@@ -222,16 +222,16 @@ gm = leaf("gm", GM_PORTS, [[
 ]], [[
     nmos(30, 1, 15, "tail", "vbn", "vss"),
 ], [
-    pmos(0.3, 0.5, 1, "g1", "vcmfb", "a1"), pmos(0.3, 0.5, 1, "g2", "vcmfb", "a2"),
+    pmos(0.6, 0.5, 1, "g1", "vcmfb", "a1"), pmos(0.6, 0.5, 1, "g2", "vcmfb", "a2"),
     pmos(8, 0.5, 2, "b1", "vcmfb", "a1"), pmos(8, 0.5, 2, "b2", "vcmfb", "a2"),
     pmos(20, 1, 4, "outn", "vcp", "b1"), pmos(20, 1, 4, "outp", "vcp", "b2"),
 ], [
     Res(1, 22, "s1", "tail"), Res(1, 22, "s2", "tail"),
-    Res(1, 26, "vdd", "a1"), Res(1, 26, "vdd", "a2"),
+    Res(1, 20, "vdd", "a1"), Res(1, 20, "vdd", "a2"),
 ]])
 
 # ---------------------------------------------------------------- CMFB amplifier
-# The 98 um replica resistor is drawn as four series segments to keep the leaf low.
+# The 75 um replica resistor is drawn as three series segments to keep the leaf low.
 CMFB_PORTS = ["outp", "vcm", "outn", "vcmfb", "vbn", "vdd", "vss"]
 cmfb = leaf("cmfb", CMFB_PORTS, [[
     nmos(4, 1, 2, "ta", "vbn", "vss"),
@@ -243,27 +243,29 @@ cmfb = leaf("cmfb", CMFB_PORTS, [[
 ], [
     pmos(2.2, 0.5, 1, "vcmfb", "vcmfb", "ad"),
 ], [
-    Res(1, 24.5, "vdd", "r1"), Res(1, 24.5, "r1", "r2"),
-    Res(1, 24.5, "r2", "r3"), Res(1, 24.5, "r3", "ad"),
+    Res(1, 25, "vdd", "r1"), Res(1, 25, "r1", "r2"), Res(1, 25, "r2", "ad"),
 ]])
 
 # ---------------------------------------------------------------- limiter, start, phase lead
+# Each 46 um supply resistor is drawn as two series segments.
 EXTRA_PORTS = ["ap", "vbn_m", "an", "vcmfba", "bp", "vcmfbb", "bn", "osc_en", "x2p", "vcm", "x2n", "vcp",
                "x2ap", "vdd", "x2an", "vss"]
 extra = leaf("extra", EXTRA_PORTS, [[
-    nmos(20, 0.5, 4, "ap", "an", "sl1"), nmos(20, 0.5, 4, "an", "ap", "sl2"),
+    nmos(20, 0.5, 4, "ap", "an", "tl"), nmos(20, 0.5, 4, "an", "ap", "tl"),
     nmos(20, 1, 4, "tl", "vbn_m", "vss"),
 ], [
-    Res(0.5, 2, "sl1", "tl"), Res(0.5, 2, "sl2", "tl"),
-    Res(4, 0.8, "x2p", "x2ap"), Res(4, 0.8, "x2n", "x2an"),
+    Res(6.3, 0.8, "x2p", "x2ap"), Res(6.3, 0.8, "x2n", "x2an"),
 ]], [[
     nmos(0.5, 0.13, 1, "osc_enb", "osc_en", "vss"),
     nmos(1, 0.13, 1, "ap", "osc_enb", "vcm"), nmos(1, 0.13, 1, "an", "osc_enb", "vcp"),
     nmos(1, 0.13, 1, "bp", "osc_enb", "vcm"), nmos(1, 0.13, 1, "bn", "osc_enb", "vcm"),
 ], [
-    pmos(2, 2, 1, "ap", "vcmfba", "vdd"), pmos(2, 2, 1, "an", "vcmfba", "vdd"),
+    pmos(3.5, 0.5, 1, "ap", "vcmfba", "la1"), pmos(3.5, 0.5, 1, "an", "vcmfba", "la2"),
     pmos(1, 0.13, 1, "osc_enb", "osc_en", "vdd"),
     pmos(1, 0.13, 1, "vcmfba", "osc_en", "vdd"), pmos(1, 0.13, 1, "vcmfbb", "osc_en", "vdd"),
+], [
+    Res(1, 23, "vdd", "lm1"), Res(1, 23, "lm1", "la1"),
+    Res(1, 23, "vdd", "lm2"), Res(1, 23, "lm2", "la2"),
 ]])
 
 # ---------------------------------------------------------------- row end dummy
