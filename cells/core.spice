@@ -8,7 +8,9 @@
 .subckt core v1p v1n v3p v3n x2p x2n vcmfb1 vcmfb3 ap an b4 b3 b2 b1 b0
 + osc_en vbn vbn_m vcn vcp vcm vdd vss
 .param cnom1=3.245p cnoml2=3.035p cnomm=3.98p
-.param par1=0.16p par2=0.11p para=0.30p parb=0.10p
+* Parasitic shares hold the ladder-level estimates and the wiring that
+* extraction of the drawn core gives each node, differential equivalent.
+.param par1=0.413p par2=0.446p para=0.617p parb=0.376p
 
 * ---------------------------------------------------------------- L2 section
 xg12 v1p v1n x2p x2n vcmfb2 vbn vcn vcp vdd vss gm
@@ -19,14 +21,14 @@ xcm1 v1p v1n vcm vcmfb1 vbn vdd vss cmfb
 xcm2 x2p x2n vcm vcmfb2 vbn vdd vss cmfb
 * parasitic share taken off the fixed MIM
 xc1  v1p v1n b4 b3 b2 b1 b0 vss cap_units wu=9.25u cu={0.02*cnom1}
-* trim, 0.60 cnom1 - par1 less 13 units, 99 fF
-xc1t v1p v1n cap_cmim w=8.08u l=8.08u
+* trim, 0.60 cnom1 - par1 less 11 units, 106 fF
+xc1t v1p v1n cap_cmim w=8.36u l=8.36u
 * phase lead, 38 ohm a side, cancels the gyrator's excess phase at the edge
 xrz1 x2p x2ap vss rppd w=6.3u l=0.8u b=0
 xrz2 x2n x2an vss rppd w=6.3u l=0.8u b=0
 xcl2 x2ap x2an b4 b3 b2 b1 b0 vss cap_units wu=8.94u cu={0.02*cnoml2}
-* 14th unit, 0.5 percent below 0.60 cnoml2 - par2
-xcl2f x2ap x2an cap_cmim w=8.94u l=8.94u
+* trim, 0.60 cnoml2 - par2 less 11 units, 41 fF
+xcl2t x2ap x2an cap_cmim w=5.16u l=5.16u
 
 * ---------------------------------------------------------------- master
 * two integrators, damping on node A
@@ -35,12 +37,13 @@ xgb bp bn an ap vcmfba vbn_m vcn vcp vdd vss gm
 xgd ap an an ap vcmfba vbn_m vcn vcp vdd vss gm
 xcma ap an vcm vcmfba vbn_m vdd vss cmfb
 xcmb bp bn vcm vcmfbb vbn_m vdd vss cmfb
-* C_A 13 units, 0.5 percent below 0.60 cnomm - para
 xca ap an b4 b3 b2 b1 b0 vss cap_units wu=10.25u cu={0.02*cnomm}
 xcb bp bn b4 b3 b2 b1 b0 vss cap_units wu=10.25u cu={0.02*cnomm}
-* C_B 14th unit and trim, 0.60 cnomm - parb less 14 units, 59 fF
+* C_A trim, 0.60 cnomm - para less 11 units, 19 fF
+xcat ap an cap_cmim w=3.53u l=3.53u
+* C_B 12th unit and trim, 0.60 cnomm - parb less 12 units, 101 fF
 xcbf bp bn cap_cmim w=10.25u l=10.25u
-xcbt bp bn cap_cmim w=6.2u l=6.2u
+xcbt bp bn cap_cmim w=8.16u l=8.16u
 
 * Undegenerated cross-coupled limiter, 10 uA, in weak inversion. Its
 * conductance stays well above the damping unit's at every corner, so the
@@ -71,7 +74,7 @@ xpbn bn osc_enb vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 * ---------------------------------------------------------------- unit-capacitor arrays of the core
 * wu  side of the unit MIM, the differential LSB 2*cu a side
 * Every part is whole units of one size, one instance each, so that LVS and the
-* mismatch runs see the same devices. A 14th floating unit and a trim for the
+* mismatch runs see the same devices. A 12th floating unit and a trim for the
 * parasitic share are placed beside the array where its value needs them.
 .subckt cap_units p n b4 b3 b2 b1 b0 vss wu=9u cu=20f ws=13u
 .param wsw0='max(0.5u, ws*2*cu*1e12)'
@@ -80,7 +83,7 @@ xpbn bn osc_enb vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 .param wsw3='max(0.5u, ws*16*cu*1e12)'
 .param wsw4='max(0.5u, ws*32*cu*1e12)'
 
-* floating fixed part, 13 units
+* floating fixed part, 11 units
 xf0 p n cap_cmim w={wu} l={wu}
 xf1 p n cap_cmim w={wu} l={wu}
 xf2 p n cap_cmim w={wu} l={wu}
@@ -92,8 +95,6 @@ xf7 p n cap_cmim w={wu} l={wu}
 xf8 p n cap_cmim w={wu} l={wu}
 xf9 p n cap_cmim w={wu} l={wu}
 xf10 p n cap_cmim w={wu} l={wu}
-xf11 p n cap_cmim w={wu} l={wu}
-xf12 p n cap_cmim w={wu} l={wu}
 
 * grounded fixed part, six units a side
 xgp0 p vss cap_cmim w={wu} l={wu}

@@ -345,8 +345,8 @@ def pieces(array, floating, trim):
     return plan
 
 
-PLANS = {"c1": pieces("c1", 13, 8.08), "ca": pieces("ca", 13, None),
-         "cl2": pieces("cl2", 14, None), "cb": pieces("cb", 14, 6.2)}
+PLANS = {"c1": pieces("c1", 11, 8.36), "ca": pieces("ca", 11, 3.53),
+         "cl2": pieces("cl2", 11, 5.16), "cb": pieces("cb", 12, 8.16)}
 
 grid = {}
 for array, plan in PLANS.items():
@@ -410,7 +410,7 @@ row_width = x
 # Each grid column has its own channel on its right: unit pins run right on
 # Metal3 to the net's Metal4 track, and the tracks drop on to the core channel.
 SLOT_Y = 14.0
-GRID_PITCH = 1.0
+GRID_PITCH = 1.5
 grid_nets = sorted({net for _, a, b in grid.values() for net in (a, b)})
 # Every signal track is flanked by quiet ones, so the differential nodes see
 # wiring capacitance to ground rather than to each other.
@@ -426,13 +426,15 @@ core_base = max(cell.height for cell, _ in row) + 2.0
 core_track = {net: core_base + i * CORE_PITCH for i, net in enumerate(core_nets)}
 grid_base = core_base + len(core_nets) * CORE_PITCH + 3.0
 
-# vss, p, the bit nodes, n: the two sides of an array never run side by side
-RANK = {"vss": 0, "p": 1, "n": 3}
+# vss, p, the bit nodes, n: the two sides of an array never run side by side.
+# The side nearest the units swaps from column to column, so that p and n
+# stubs are equally long over the array.
 columns = []
 for column in range(COLUMNS + 2):
+    rank = {"vss": 0, "p": 1 + 2 * (column % 2), "n": 3 - 2 * (column % 2)}
     units = [(row_index, grid[(row_index, column)]) for row_index in range(ROWS + 2)]
     nets = sorted({net for _, (_, a, b) in units for net in (a, b)},
-                  key=lambda net: (RANK.get(net if net == "vss" or "_" in net else net[-1], 2), net[-1], net))
+                  key=lambda net: (rank.get(net if net == "vss" or "_" in net else net[-1], 2), net[-1], net))
     columns.append((units, nets))
 grid_width = sum(11.6 + len(nets) * GRID_PITCH + 0.8 for _, nets in columns)
 
