@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cosim layout layout-picture test calibrate signoff clean
+.PHONY: all cosim layout sim-netlist layout-picture test calibrate signoff clean
 
 all: cosim
 
@@ -16,6 +16,11 @@ cosim:
 # drawn core, from the kit's PCells
 layout:
 	$(PYTHON_EXE) scripts/core_layout.py build/gds/core.gds
+
+# simulated netlist of the drawn core, Magic's fingers merged
+sim-netlist: layout
+	signoff extract signoff/core.toml core
+	python3 scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_sim.spice
 
 # picture of the core for the documentation, committed
 layout-picture:

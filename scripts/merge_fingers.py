@@ -1,0 +1,101 @@
+# ============================================================================
+# merge_fingers.py
+# Simulated netlist of an extraction, fingers merged
+# ============================================================================
+# Reads the flat netlist that `signoff extract` writes and writes it again
+# with the fingers of each MOS merged into one instance: same model, L, gate,
+# bulk and pair of diffusion nets. W, ng, junction areas and perimeters are
+# summed. Devices whose terminals are all one net are dropped. Every other
+# line, parasitic capacitors included, is kept as it is.
+import re
+import sys
+
+MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_\w*(?:nmos|pmos)\w*) (.*)$")
+SIZE = re.compile(r"^(\w+)=([0-9.eE+-]+)([afpnumk]?)$")
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+def parameters(text, line):
+    values = {}
+    for item in text.split():
+        match = SIZE.match(item)
+        if not match:
+            raise ValueError(f"unreadable parameter {item!r} in: {line}")
+        values[match[1]] = float(match[2]) * SCALE[match[3]]
+    for key in SUMMED + ("l",):
+        if key not in values:
+            raise ValueError(f"no {key} in: {line}")
+    return values
+
+
+def merge(lines):
+    kept, devices = [], {}
+    for line in lines:
+        line = line.rstrip("\n")
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx":
+            kept.append(line)
+            continue
+        match = MOS.match(line)
+        if not match:
+            if re.search(r"\b(nmos|pmos)\b", line) or "sg13_" in line:
+                raise ValueError(f"unreadable transistor: {line}")
+            nets = [field for field in fields[1:] if "=" not in field][:-1]
+            if not nets:
+                raise ValueError(f"device without nets: {line}")
+            # a shorted dummy: every terminal on one net
+            if len(set(nets)) > 1:
+                kept.append(line)
+            continue
+        name, d, g, s, b, model, rest = match.groups()
+        size = parameters(rest, line)
+        if d == g == s == b:
+            continue
+        # the diffusion nets in a fixed order, their areas following
+        if s < d:
+            d, s = s, d
+            size["ad"], size["as"] = size["as"], size["ad"]
+            size["pd"], size["ps"] = size["ps"], size["pd"]
+        key = (model, round(size["l"] * 1e9), d, g, s, b)
+        if key not in devices:
+            devices[key] = dict(name=name, ng=0, **{k: 0.0 for k in SUMMED})
+            kept.append(key)
+        device = devices[key]
+        device["ng"] += round(size.get("ng", 1))
+        for k in SUMMED:
+            device[k] += size[k]
+    out = []
+    for item in kept:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        model, l_nm, d, g, s, b = item
+        dev = devices[item]
+        out.append(f"{dev['name']} {d} {g} {s} {b} {model} w={dev['w'] * 1e6:.4g}u l={l_nm / 1e3:g}u "
+                   f"ng={dev['ng']} ad={dev['ad'] * 1e12:.5g}p as={dev['as'] * 1e12:.5g}p "
+                   f"pd={dev['pd'] * 1e6:.5g}u ps={dev['ps'] * 1e6:.5g}u pre_layout=0")
+    return out
+
+
+def main():
+    source, target = sys.argv[1:3]
+    with open(source) as handle:
+        lines = handle.readlines()
+    if not any(line.lower().startswith(".subckt") for line in lines) or \
+            not any(line.lower().startswith(".ends") for line in lines):
+        raise SystemExit(f"{source}: no complete subcircuit")
+    try:
+        out = merge(lines)
+    except ValueError as error:
+        raise SystemExit(f"{source}: {error}")
+    out.insert(0, "* fingers merged by scripts/merge_fingers.py")
+    with open(target, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+    before = sum(1 for line in lines if MOS.match(line.rstrip("\n")))
+    after = sum(1 for line in out if MOS.match(line))
+    print(f"{target}: {before} MOS fingers merged into {after} devices")
+
+
+if __name__ == "__main__":
+    main()
