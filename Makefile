@@ -19,8 +19,8 @@ layout:
 
 # simulated netlist of the drawn core, Magic's fingers merged
 sim-netlist: layout
-	signoff extract signoff/core.toml core
-	python3 scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_sim.spice
+	signoff extract signoff/core.toml core -D sim= --to build/magic
+	python3 scripts/merge_fingers.py build/magic/core.spice build/extracted/core_sim.spice
 
 # picture of the core for the documentation, committed
 layout-picture:
