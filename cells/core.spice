@@ -8,9 +8,11 @@
 .subckt core v1p v1n v3p v3n x2p x2n vcmfb1 vcmfb3 ap an b4 b3 b2 b1 b0
 + osc_en vbn vbn_m vcn vcp vcm vdd vss
 .param cnom1=3.245p cnoml2=3.035p cnomm=3.98p
-* Parasitic shares hold the ladder-level estimates and the wiring that
-* extraction of the drawn core gives each node, differential equivalent.
-.param par1=0.413p par2=0.446p para=0.617p parb=0.376p
+* Parasitic shares hold the ladder-level estimates, the wiring that
+* extraction of the drawn core gives each node (differential equivalent),
+* and the share of the units' inner wiring that the extracted master and
+* section frequencies still showed, about 2 percent each.
+.param par1=0.482p par2=0.511p para=0.722p parb=0.481p
 
 * ---------------------------------------------------------------- L2 section
 xg12 v1p v1n x2p x2n vcmfb2 vbn vcn vcp vdd vss gm
@@ -21,14 +23,15 @@ xcm1 v1p v1n vcm vcmfb1 vbn vdd vss cmfb
 xcm2 x2p x2n vcm vcmfb2 vbn vdd vss cmfb
 * parasitic share taken off the fixed MIM
 xc1  v1p v1n b4 b3 b2 b1 b0 vss cap_units wu=9.25u cu={0.02*cnom1}
-* trim, 0.60 cnom1 - par1 less 11 units, 106 fF
-xc1t v1p v1n cap_cmim w=8.36u l=8.36u
+* 11th unit and trim, 0.60 cnom1 - par1 less 11 units, 37 fF
+xc1f v1p v1n cap_cmim w=9.25u l=9.25u
+xc1t v1p v1n cap_cmim w=4.91u l=4.91u
 * phase lead, 38 ohm a side, cancels the gyrator's excess phase at the edge
 xrz1 x2p x2ap vss rppd w=6.3u l=0.8u b=0
 xrz2 x2n x2an vss rppd w=6.3u l=0.8u b=0
 xcl2 x2ap x2an b4 b3 b2 b1 b0 vss cap_units wu=8.94u cu={0.02*cnoml2}
-* trim, 0.60 cnoml2 - par2 less 11 units, 41 fF
-xcl2t x2ap x2an cap_cmim w=5.16u l=5.16u
+* trim, 0.60 cnoml2 - par2 less 10 units, 97 fF
+xcl2t x2ap x2an cap_cmim w=7.98u l=7.98u
 
 * ---------------------------------------------------------------- master
 * two integrators, damping on node A
@@ -39,11 +42,11 @@ xcma ap an vcm vcmfba vbn_m vdd vss cmfb
 xcmb bp bn vcm vcmfbb vbn_m vdd vss cmfb
 xca ap an b4 b3 b2 b1 b0 vss cap_units wu=10.25u cu={0.02*cnomm}
 xcb bp bn b4 b3 b2 b1 b0 vss cap_units wu=10.25u cu={0.02*cnomm}
-* C_A trim, 0.60 cnomm - para less 11 units, 19 fF
-xcat ap an cap_cmim w=3.53u l=3.53u
-* C_B 12th unit and trim, 0.60 cnomm - parb less 12 units, 101 fF
-xcbf bp bn cap_cmim w=10.25u l=10.25u
-xcbt bp bn cap_cmim w=8.16u l=8.16u
+* C_A trim, 0.60 cnomm - para less 10 units, 74 fF
+xcat ap an cap_cmim w=6.96u l=6.96u
+* C_B 11th and 12th units, 0.2 percent above 0.60 cnomm - parb
+xcbf0 bp bn cap_cmim w=10.25u l=10.25u
+xcbf1 bp bn cap_cmim w=10.25u l=10.25u
 
 * Undegenerated cross-coupled limiter, 10 uA, in weak inversion. Its
 * conductance stays well above the damping unit's at every corner, so the
@@ -74,7 +77,7 @@ xpbn bn osc_enb vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 * ---------------------------------------------------------------- unit-capacitor arrays of the core
 * wu  side of the unit MIM, the differential LSB 2*cu a side
 * Every part is whole units of one size, one instance each, so that LVS and the
-* mismatch runs see the same devices. A 12th floating unit and a trim for the
+* mismatch runs see the same devices. Further floating units and a trim for the
 * parasitic share are placed beside the array where its value needs them.
 .subckt cap_units p n b4 b3 b2 b1 b0 vss wu=9u cu=20f ws=13u
 .param wsw0='max(0.5u, ws*2*cu*1e12)'
@@ -83,7 +86,7 @@ xpbn bn osc_enb vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 .param wsw3='max(0.5u, ws*16*cu*1e12)'
 .param wsw4='max(0.5u, ws*32*cu*1e12)'
 
-* floating fixed part, 11 units
+* floating fixed part, 10 units
 xf0 p n cap_cmim w={wu} l={wu}
 xf1 p n cap_cmim w={wu} l={wu}
 xf2 p n cap_cmim w={wu} l={wu}
@@ -94,7 +97,6 @@ xf6 p n cap_cmim w={wu} l={wu}
 xf7 p n cap_cmim w={wu} l={wu}
 xf8 p n cap_cmim w={wu} l={wu}
 xf9 p n cap_cmim w={wu} l={wu}
-xf10 p n cap_cmim w={wu} l={wu}
 
 * grounded fixed part, six units a side
 xgp0 p vss cap_cmim w={wu} l={wu}

@@ -345,8 +345,8 @@ def pieces(array, floating, trim):
     return plan
 
 
-PLANS = {"c1": pieces("c1", 11, 8.36), "ca": pieces("ca", 11, 3.53),
-         "cl2": pieces("cl2", 11, 5.16), "cb": pieces("cb", 12, 8.16)}
+PLANS = {"c1": pieces("c1", 11, 4.91), "ca": pieces("ca", 10, 6.96),
+         "cl2": pieces("cl2", 10, 7.98), "cb": pieces("cb", 12, None)}
 
 grid = {}
 for array, plan in PLANS.items():
