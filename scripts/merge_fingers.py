@@ -34,6 +34,8 @@ def merge(lines):
     for line in lines:
         line = line.rstrip("\n")
         fields = line.split()
+        if line.startswith("+"):
+            raise ValueError(f"continued line, not read: {line}")
         if not fields or fields[0][0] not in "Xx":
             kept.append(line)
             continue
@@ -72,9 +74,9 @@ def merge(lines):
             continue
         model, l_nm, d, g, s, b = item
         dev = devices[item]
-        out.append(f"{dev['name']} {d} {g} {s} {b} {model} w={dev['w'] * 1e6:.4g}u l={l_nm / 1e3:g}u "
-                   f"ng={dev['ng']} ad={dev['ad'] * 1e12:.5g}p as={dev['as'] * 1e12:.5g}p "
-                   f"pd={dev['pd'] * 1e6:.5g}u ps={dev['ps'] * 1e6:.5g}u pre_layout=0")
+        out.append(f"{dev['name']} {d} {g} {s} {b} {model} w={dev['w'] * 1e6:.6g}u l={l_nm / 1e3:g}u "
+                   f"ng={dev['ng']} ad={dev['ad'] * 1e12:.6g}p as={dev['as'] * 1e12:.6g}p "
+                   f"pd={dev['pd'] * 1e6:.6g}u ps={dev['ps'] * 1e6:.6g}u pre_layout=0")
     return out
 
 
