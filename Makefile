@@ -20,6 +20,7 @@ layout:
 # simulated netlist of the drawn core, Magic's fingers merged
 sim-netlist: layout
 	signoff extract signoff/core.toml core -D sim= --to build/magic
+	mkdir -p build/extracted
 	python3 scripts/merge_fingers.py build/magic/core.spice build/extracted/core_sim.spice
 
 # picture of the core for the documentation, committed
