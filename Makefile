@@ -4,10 +4,11 @@
 # ============================================================================
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+PYTHON_EXE ?= python3
 
 .PHONY: all cosim layout sim-netlist layout-picture test calibrate signoff clean
 
-all: cosim
+all: cosim sim-netlist
 
 # ---------------------------------------------------------------- build
 cosim:
@@ -32,10 +33,10 @@ test: cosim
 	python3 -m pytest -q tests
 
 # whole-circuit calibration, then edge and attenuation at the code found
-calibrate: cosim
+calibrate: cosim sim-netlist
 	signoff sim signoff/faithcutoff.toml system --corner $(CORNER)
 
-signoff: cosim
+signoff: cosim sim-netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -26,7 +26,7 @@ triode NMOS lead, gate on vdd         0.241    0.349     0.252    0.245     0.46
 
 The rsil lead (first attempt) holds at every crossing tried, but it is not in the design yet.
 The drawn core and its extraction carry the rppd lead, and the rsil lead leaves 0.011 dB of margin at ss_cold and moves the edge at a given code by 1.5 to 1.8 percent where the master cannot see it, so it needs the whole-circuit calibration at every corner on the extracted core before it is taken.
-Until then the crossing stays on the open list with 0.455 dB.
+Until then the crossing stays on the open list with 0.455 dB on the schematic.
 Its +3100 ppm/K raises it by a quarter from -10 to 70 C, and it keeps 96.5 ohm at the crossing against 97.4 ohm at ss_cold, where rppd drops by 15 percent.
 It also holds at the other crossings tried, each at 1.14 V unless noted: ff MOS with high R and C at 70 C and 1.26 V (0.240 dB), ss MOS with low R and C at -10 C (0.207 dB) and at 70 C (0.239 dB), and sf and fs MOS at -10 C (0.254 dB each).
 The margin is small at both ends (0.289 dB at ss_cold, 0.293 dB at the crossing), and 5 percent more lead moves the crossing to 0.282 dB and ss_cold to 0.294 dB.
