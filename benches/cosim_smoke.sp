@@ -5,7 +5,7 @@ Tuning state machine in d_cosim, smoke test
 * ============================================================================
 
 * With a fixed oscillator every trial sees the same count, 16 x 16 MHz / fosc.
-* At 2.0 MHz the count is 128, below the target of 133, so every bit is kept
+* At 2.0 MHz the count is 128, below the target of 131, so every bit is kept
 * (code 31). At 1.90 MHz it is 134.7, so every bit is cleared (code 0). Start
 * takes about 3 clock cycles to reach the search, the master settles for 64
 * and each trial spans about 18 oscillator periods, so done follows start by

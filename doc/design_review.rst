@@ -89,10 +89,123 @@ The second reading found the three cases below, each checked by the shortest sim
    * - 11
      - Layout parasitics that load the master more than the section shift the mean master-to-section ratio, which the sigma row cannot see, and move the edge.
      - medium
-     - The mean ratio of the extracted core is to be compared with the schematic's, the target count corrected by the difference, and the edge row rerun with the extracted core.
-     - pending: the core layout is not drawn yet
+     - The extracted wiring of each array node, within the units included, is taken off that array's fixed part, so the extracted master gives 1.9320 MHz at code 14 and tt against 1.9302 MHz for the schematic with the estimated loads. The mean master-to-section ratio of two extracted samples is 0.759, 0.32 percent above the schematic's 0.757. The target count of 131 comes from the extracted master at tt.
+     - core row master_code14 (core configuration), mismatch row on the extracted core, edge row at every corner with the extracted core in the calibration
 
-4 Open points of the first cut
-==============================
+4 Findings of the review of the first cut
+=========================================
 
-The master settles at 147 mV peak differential at tt and between 135 and 159 mV over the corners, not near 60 mV. A MOS-pair limiter that must exceed a full damping unit at small signal cannot compress below about 100 mV, and in trial runs its frequency fell by about 3 percent for every 30 mV of amplitude in that range. The target count of 133 absorbs the shift at tt, and the edge stays between 2.528 and 2.597 MHz over the four corners on the schematic.
+The first cut was reviewed once it calibrated at every locked corner. The findings and their fixes are listed below. Figures named as single-bench runs come from `signoff sim` of one bench at one corner while designing, on the schematic unless they say extracted. Figures of the rows come from the sign-off run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - At ff MOS with low R and C, 70 C and 1.14 V the unit's G r_out was 59.2 dB, because the pair and its cascode each had only 0.11 V of the pair's Vgs.
+     - medium
+     - The booster current source doubled (0.6/0.5 um, 1.2 uA), so the pair keeps 0.13 V. Load degeneration 20 um and the CMFB replica resistor 75 um keep the load headroom. The worst grid point is 60.23 dB.
+     - unit_gain_ends row (unit bench at -10 and 70 C, 1.14 and 1.26 V, from every corner), unit_gain row
+   * - 13
+     - No bench showed the stability of the master's two common-mode loops or of the units' booster loops.
+     - medium
+     - The master bench opens the node A and B sense inputs and one section booster in copies of the schematic core and prints the worst margin of each kind. A flat extracted core holds no instance to open, so these margins are schematic figures.
+     - master_cm_pm and booster_pm rows (single-bench runs: 73.0 to 78.4 and 69.6 to 72.1 degrees over the locked corners)
+   * - 14
+     - Master node A sat 40 to 70 mV below vcm, because its CMFB held only 12 to 16 dB against the limiter's 10 uA.
+     - medium
+     - Two rppd-degenerated copies of the unit load feed the limiter, so the CMFB only trims. Node A now stays within 12.5 mV. Node B keeps the CMFB's own error of 22 mV at ss_cold, and three attempts at it failed (failure note on the master node B common mode).
+     - master_cm row, open with its reason
+   * - 15
+     - The C2 series switch of bit 4 had 234 and 244 ohm at ss_cold and ss_hot against 206 ohm.
+     - low
+     - Switch width per pF 70 um. Bit 4 now has 173 and 183 ohm.
+     - span bench on-resistance (ron_series_ohm)
+   * - 16
+     - The offset, span and mismatch decks reached their operating point only through the transient fallback.
+     - medium
+     - Span writes a settled 20 us power-up as nodesets and solves the operating point from them. Offset takes its figure from a settled transient. Mismatch starts every analysis from a 20 us transient and fails if the master drifts by 20 uV or more before it starts. The offset sigma is 2.83 mV over 30 samples.
+     - offset and tuning_span rows, mismatch row with its drift check
+   * - 17
+     - The master's frequency falls about 3 percent for 30 mV of amplitude, and no figure printed the edge error.
+     - medium
+     - The system bench prints edge_error_pct. The limiter is undegenerated, so the amplitude is its tail current over the damping conductance. It settles at 150 to 185 mV, larger than before, and the section edge over the master frequency now spans -0.08 to +0.64 percent over the locked corners at code 14 (single-bench runs).
+     - edge_error_pct beside the edge row at every corner
+   * - 18
+     - CI cost about 165 CPU minutes and the calibration 72,683 timepoints.
+     - high
+     - The clk pin carries no wire capacitor (it reaches only the co-simulated logic), the clock has 4 ns edges, start comes at 1 us and the run stops 1.5 us after done. The calibration at tt took 39,411 timepoints on the schematic core. The master bench runs on the core.
+     - points printed by the system bench, CPU minutes printed by CI
+   * - 19
+     - The core's LVS schematic held ideal wire-load capacitors inside the leaf cells.
+     - high
+     - Leaf cells hold devices only. Port loads moved to the ladder, and the drawn core takes its wiring from extraction.
+     - lvs of the core configuration
+   * - 20
+     - The limiter's conductance was set by a weak-inversion pair while the damping unit's follows rppd, so at hot crossings with low R the master settled at 123 to 126 mV.
+     - high
+     - The undegenerated limiter above a tail of 10 uA sets the amplitude by current. The master settles at 150 to 152 mV and starts in 0.72 to 0.75 us at the hot crossings with low R and C.
+     - master_start row, crossed-corner runs in section 5
+   * - 21
+     - The rppd phase lead follows R and C while the units' excess phase follows MOS and temperature, so the ripple rose where they part.
+     - medium
+     - The doubled booster current cut the excess phase (-0.12 degrees at tt), and the leads became 38 and 25 ohm a side. The ripple holds at the locked corners. At ff MOS with low R and C, 70 C and 1.14 V it is still 0.455 dB. An rsil lead held every crossing but is not taken yet (failure note on the hot-crossing ripple).
+     - ripple row at every locked corner, crossing listed as open
+   * - 22
+     - A model fed by 32 master transients a corner costs 115 CPU minutes.
+     - high
+     - Not built yet. The model is to take the master at codes 0, 14 and 31.
+     - pending with the model
+   * - 23
+     - A logic bench at tt alone cannot use frequency tables of the other corners.
+     - medium
+     - Not built yet. The logic bench is to sweep synthetic frequencies over the codes the corners reach.
+     - pending with the logic bench
+   * - 24
+     - A linear model shows no two-tone product.
+     - medium
+     - Not built yet. Each unit of the model is to carry a transfer curve from a DC sweep.
+     - pending with the model
+
+5 Crossed corners
+=================
+
+Each block's shortest bench ran once at the crossings below, outside CI, on the schematic. The ripple is the ladder's AC at the code that centres the edge, on the cells as drawn. The other figures come from the cells before the leaf wire loads moved. Every figure not listed held its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Crossing
+     - Figure
+     - Limit
+     - Result
+   * - ss MOS, low R and C, -10 C, 1.14 V
+     - master node B common mode 16.5 mV
+     - 15 mV
+     - fails, open
+   * - ff MOS, low R and C, 70 C, 1.14 V
+     - ripple 0.455 dB at code 20, master node A 15.65 mV
+     - 0.3 dB, 15 mV
+     - fails, open
+   * - ff MOS, high R and C, 70 C, 1.26 V
+     - unit 60.32 dB, ripple 0.251 dB
+     - 60 dB, 0.3 dB
+     - holds
+   * - ff MOS, high R and C, 70 C, 1.14 V
+     - unit 56.7 dB
+     - 60 dB
+     - fails, open
+   * - sf MOS, typical R and C, -10 C, 1.14 V
+     - master node B common mode 22.97 mV
+     - 15 mV
+     - fails, open
+   * - fs MOS, typical R and C, -10 C, 1.14 V
+     - every figure within its row
+     - as each row
+     - holds

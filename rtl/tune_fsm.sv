@@ -4,7 +4,7 @@
 // ============================================================================
 
 module tune_fsm #(
-    parameter int TARGET = 133
+    parameter int TARGET = 131  // count of the extracted master at tt
 ) (
     input  logic       clk,
     input  logic       rst_n,
