@@ -2,6 +2,8 @@
 
 faithcutoff is a fifth-order elliptic gm-C lowpass channel filter for the 2 MHz low-IF receiver of a wrist-worn chip, on IHP SG13G2 with 1.2 V sg13_lv devices. The passband edge is 2.55 MHz (the gain 0.3 dB below its 100 kHz value) and the passband ripple is below 0.3 dB. A master oscillator built from the same transconductor and capacitor-array cells is locked to a 16 MHz reference by a five-step frequency-locked successive approximation, and the 5-bit code it finds is applied to every capacitor array of the filter.
 
+The core (the master beside the first gyrator section, with their four capacitor arrays in common centroid) is drawn by one klayout.db script, is clean in DRC and LVS, and is simulated from its extraction in every bench that holds it.
+
 The design carries the gm-C ladder of F. Beffa, "A Low-Power CMOS Bluetooth Transceiver" (ETH Zurich, 2003), section 6.7, from 1.8 V to 1.2 V. A degenerated pair's Gm sits near 1/R and a charge-pump loop filter has no headroom at 1.2 V, so tuning moves from Gm to binary MIM arrays and the tuning loop becomes digital.
 
 ## 1 Block diagram
@@ -19,7 +21,7 @@ The ladder, the master and the logic are connected as shown below.
  ibias 10 uA -->[ bias: cascoded PMOS mirror, bias lines, vcm = vdd/2 ]--> every tail
 ```
 
-After `en` rises the filter runs at the reset code 14. A rising `start` turns on the master and the comparator, waits 64 clock cycles, and resolves the code from bit 4 down. Each trial skips 2 oscillator periods and counts 16 MHz cycles over the next 16. A bit is kept while the count is below the target of 133, because the master is still fast. After bit 0 `done` rises and `osc_en` falls, which turns off the master and the comparator. A watchdog of 320 cycles per trial returns the code to 14 and keeps `done` low.
+After `en` rises the filter runs at the reset code 14. A rising `start` turns on the master and the comparator, waits 64 clock cycles, and resolves the code from bit 4 down. Each trial skips 2 oscillator periods and counts 16 MHz cycles over the next 16. A bit is kept while the count is below the target of 131, because the master is still fast. After bit 0 `done` rises and `osc_en` falls, which turns off the master and the comparator. A watchdog of 320 cycles per trial returns the code to 14 and keeps `done` low.
 
 ## 2 Blocks
 
@@ -31,12 +33,15 @@ Each block is one hand-written SPICE subcircuit in cells/, and the logic is Syst
 | cmfb | cells/cmfb.spice | two gate-sensing pairs and a replica load, one per node |
 | cap_array | cells/cap_array.spice | shunt array: floating and grounded fixed MIM, five grounded binary bits |
 | cap_series | cells/cap_series.spice | one side of the C2 or C4 coupling array, series switch at the node end |
-| core | cells/core.spice | master oscillator beside the L2 gyrator section with the C1 and C_L2 arrays |
+| core | cells/core.spice | master oscillator beside the L2 gyrator section with the C1 and C_L2 arrays, drawn |
+| cap_units | cells/core.spice | the core's arrays, equal unit MIM capacitors, one switch a bit and side |
 | ladder | cells/ladder.spice | 11 units, 7 arrays, 5 CMFB amplifiers, -6 dB passband gain |
 | comparator | cells/comparator.spice | continuous-time comparator with about 6 mV of hysteresis |
 | bias | cells/bias.spice | cascoded PMOS mirror from the 10 uA input, bias lines, vcm |
 | tune_fsm | rtl/tune_fsm.sv | frequency-locked successive approximation, one 16 MHz clock domain |
 | faithcutoff | cells/faithcutoff.spice | top level, logic through d_cosim, code lines through sg13g2 buffers |
+| core layout | scripts/core_layout.py | klayout.db script with the kit's PCells, writes build/gds/core.gds |
+| simulated netlist | scripts/merge_fingers.py | the core's extraction with each device's fingers merged back into one instance |
 
 The ports of the top level are listed below.
 
