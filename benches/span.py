@@ -6,6 +6,7 @@ import re
 
 import measure
 import spicedeck as sd
+import system
 
 CODES = (0, 31)
 SETTLE_US = 20
@@ -17,15 +18,7 @@ def ladder_deck(header, netlist, vdd, code, analysis):
 .include {netlist}
 .include {sd.STDCELLS}
 {sd.project_cells("ladder")}
-vdd vdd 0 {vdd}
-vss vss 0 0
-iref ibias vss 10u
-rref ibias vss 10meg
-vin_cm icm 0 0.6
-rsp inp srcp 1k
-rsn inn srcn 1k
-cpp outp vss 0.5p
-cpn outn vss 0.5p
+{system.sources(vdd)}
 {sd.code_drivers(vdd, code)}
 vosc osc_en 0 0
 xbias ibias en osc_en vbn vbn_m vcn vcp vcm vdd vss bias
