@@ -140,7 +140,7 @@ The first cut was reviewed once it calibrated at every locked corner. The findin
      - CI cost about 165 CPU minutes and the calibration 72,683 timepoints.
      - high
      - The clk pin carries no wire capacitor (it reaches only the co-simulated logic), the clock has 4 ns edges, start comes at 1 us and the run stops 1.5 us after done. The calibration at tt took 39,411 timepoints on the schematic core. The master bench runs on the core.
-     - points printed by the system bench, CPU minutes printed by CI
+     - points printed by the system bench (39,810 at tt with the extracted core), CPU minutes printed by CI (127.1 for one clean-clone run)
    * - 19
      - The core's LVS schematic held ideal wire-load capacitors inside the leaf cells.
      - high

@@ -60,66 +60,93 @@ The ports of the top level are listed below.
 
 ## 3 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone, that is `signoff run signoff/faithcutoff.toml`, and is simulated on the schematic with junction areas and estimated wire loads. Nothing is extracted from a layout yet, and no figure comes from the model, which is not built yet. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone (commit 8d6e2b6), that is `signoff run` of signoff/faithcutoff.toml and signoff/core.toml. Every bench that holds the core simulates the core's extraction (C only, fingers merged), so its figures are marked extracted. The other benches run on the schematic with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| calibration code (system) | 0 to 31 | 14 | 6 | 4 | 27 | done at every corner |
-| edge, MHz (system, AC at the code found) | 2.448 to 2.652 | 2.540 | 2.597 | 2.562 | 2.528 | met |
-| attenuation at 5 MHz, dB (system) | at least 30 | 49.66 | 48.56 | 49.50 | 49.74 | met |
-| ripple, dB (system) | at most 0.3 | 0.206 | 0.258 | 0.277 | 0.212 | met (own row) |
-| HD3 at 1 MHz, 100 mV peak, dBc (system) | at most -40 | -54.53 | -52.66 | -54.87 | -53.64 | met |
-| calibration time, us (system) | at most 70 | 49.02 | 51.59 | 54.90 | 47.71 | met |
-| supply current after calibration, mA (system) | at most 0.65 at tt | 0.364 | 0.316 | 0.339 | 0.391 | met |
-| output noise 10 kHz to 2.55 MHz at 70 C, uVrms (noise) | at most 200 | 101.25 | 104.44 | 104.44 | 100.28 | met |
-| tuning span, edge at code 0 over code 31 (span) | at least 1.667 | 1.911 | 1.903 | 1.909 | 1.911 | met |
-| CMFB phase margin, worst of V1 and X2 at codes 0 and 31, deg (cmfb) | at least 60 | 66.6 | 67.0 | 69.2 | 64.7 | met |
-| master start-up, worst of codes 0 and 31, us (master) | at most 3 | 1.11 | 1.33 | 1.41 | 0.87 | met |
-| unit DC gain G r_out, dB (unit) | at least 60 | 66.9 | 67.7 | 63.6 | 68.9 | met (own row) |
-| vcm, V (bias) | 0.56 to 0.65 | 0.599 | 0.569 | 0.569 | 0.629 | met (own row) |
-| comparator duty, % (comparator) | 40 to 60 | 51.1 | 51.1 | 50.8 | 51.4 | met (own row) |
+The table gives each row's figure at every corner and the netlist it comes from.
 
-The rows with mismatch are run at tt with 30 fixed-seed samples. The offset row gives a sigma of 2.72 mV against at most 6 mV. The mismatch row gives a master-to-section sigma/mean of 0.64 percent against at most 1.0 percent, on the schematic core, because the core is not drawn yet. The stretch goal of 0.5 percent is missed.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| calibration code (system) | 0 to 31 | 12 | 5 | 2 | 26 | extracted core | done at every corner |
+| edge, MHz (system, AC at the code found) | 2.448 to 2.652 | 2.574 | 2.553 | 2.597 | 2.509 | extracted core | met |
+| edge error against 2.55 MHz, % (system) | printed | +0.96 | +0.11 | +1.84 | -1.61 | extracted core | within the 2 percent aim |
+| attenuation at 5 MHz, dB (system) | at least 30 | 48.88 | 48.34 | 48.21 | 49.68 | extracted core | met |
+| ripple, dB (system) | at most 0.3 | 0.252 | 0.338 | 0.284 | 0.227 | extracted core | missed at ss_cold, open (own row) |
+| HD3 at 1 MHz, 100 mV peak, dBc (system) | at most -40 | -52.45 | -50.60 | -52.36 | -52.09 | extracted core | met |
+| calibration time, us (system) | at most 70 | 49.65 | 52.46 | 54.53 | 48.59 | extracted core | met |
+| supply current after calibration, mA (system) | at most 0.65 at tt | 0.367 | 0.320 | 0.341 | 0.394 | extracted core | met |
+| output noise 10 kHz to 2.55 MHz at 70 C, uVrms (noise, from .noise) | at most 200 | 105.9 | 110.1 | 110.1 | 102.3 | extracted core | met |
+| tuning span, edge at code 0 over code 31 (span) | at least 1.667 | 1.819 | no value | 1.838 | 1.788 | extracted core | missed at ss_cold, open |
+| CMFB phase margin, worst of V1 and X2 at codes 0 and 31, deg (cmfb) | at least 60 | 67.3 | 68.1 | 70.1 | 65.1 | schematic | met |
+| master start-up, worst of codes 0 and 31, us (master) | at most 3 | 1.12 | 1.35 | 1.40 | 0.90 | extracted core | met |
+| master common-mode loops, worst phase margin, deg (master) | at least 60 | 77.5 | 78.3 | 78.7 | 73.4 | schematic core | met (own row) |
+| booster loop phase margin, deg (master) | at least 60 | 70.8 | 71.4 | 72.0 | 69.6 | schematic core | met (own row) |
+| master node common mode from vcm, worst, mV (master) | at most 15 | 10.4 | 22.98 | 11.45 | 8.64 | extracted core | missed at ss_cold, open (own row) |
+| unit DC gain G r_out, dB (unit) | at least 60 | 66.6 | 67.6 | 62.9 | 68.7 | schematic | met (own row) |
+| unit DC gain at -10 and 70 C, 1.14 and 1.26 V, worst, dB (unit) | at least 60 | 62.4 | 62.9 | 62.9 | 60.2 | schematic | met (own row) |
+| vcm, V (bias) | 0.56 to 0.65 | 0.599 | 0.569 | 0.569 | 0.629 | schematic | met (own row) |
+| comparator duty, % (comparator) | 40 to 60 | 51.1 | 51.1 | 50.8 | 51.4 | schematic | met (own row) |
+
+The rows with mismatch are run at tt with 30 fixed-seed samples. The offset row gives a sigma of 3.23 mV against at most 6 mV, with the extracted core inside the ladder. The mismatch row gives a master-to-section sigma/mean of 0.62 percent against at most 1.0 percent, on the extracted core. The stretch goal of 0.5 percent is missed. The sign-off command labels every row of this configuration 'on the schematic', because the blocks around the core are not drawn.
 
 Further figures at tt, from the same run, are listed below.
 
-| Figure | Value | Bench |
-|---|---|---|
-| unit G | 49.8 uS (43.6 at ss_hot, 57.0 at ff_cold) | unit |
-| master frequency at codes 0, 14, 31 | 2.712, 1.951, 1.455 MHz | master |
-| master amplitude at code 14 | 146.6 mV peak differential | master |
-| on-resistance of the largest shunt and series switch | 12.2 and 126 ohm (14.9 and 244 ohm at ss_hot) | span |
-| comparator delay and hysteresis | 22.4 ns, 5.8 mV | comparator |
-| calibration transient | 72,683 timepoints, 1 attempt | system |
+| Figure | Value | Bench | Netlist |
+|---|---|---|---|
+| unit G | 49.4 uS | unit | schematic |
+| master frequency at codes 0, 14, 31 | 2.565, 1.932, 1.467 MHz | master | extracted core |
+| master counts at codes 0, 14, 31 | 99.81, 132.50, 174.49 | master | extracted core |
+| master amplitude at code 14 | 168 mV peak differential (153 to 183 over the corners) | master | extracted core |
+| on-resistance of the largest shunt and series switch | 12.2 and 95.8 ohm (14.9 and 183.0 ohm at ss_hot) | span | schematic device |
+| comparator delay and hysteresis | 22.4 ns, 5.8 mV | comparator | schematic |
+| calibration transient | 39,810 timepoints, 1 attempt (39,759 to 40,868 over the corners) | system | extracted core |
 
-The planted fault (bit 4 of the shunt array drawn with the unit capacitor of bit 0) turns the tuning span row from met to failed, as the faults check of the same run shows.
+The planted circuit fault (bit 4 of the shunt array drawn with the unit capacitor of bit 0) aims at the tuning span row. The faults check could not judge it, because the tuning span row already fails at ss_cold without the fault. It is on the open list until that row holds again. The planted layout fault (the trims of C1 and C_L2 swapped in the layout script) fails LVS of the core.
 
-The parts not built yet are listed with their reasons in signoff/pending: the real-number model and its agreement row, the logic bench, the Icarus reset test, the OpenROAD flow and its slack rows, the core layout and its extraction, and three of the four planted faults. The last line of the run is therefore SIGNOFF OPEN.
+The items still open are listed with their reasons in signoff/pending. They are the real-number model and its agreement row, the logic bench, the Icarus reset test, the OpenROAD flow and its slack rows, the model and logic faults, the ripple and tuning span at ss_cold with the drawn core, the master node B common mode at ss_cold, and three crossed corners. The last line of the faithcutoff run is therefore SIGNOFF OPEN.
 
-## 4 Use
+## 4 Layout
 
-The main job is a whole-circuit calibration at the typical corner. It builds the co-simulation library, runs the calibration transient with every analog block as transistors, then runs the filter in AC and with a 1 MHz tone at the code found, and prints the code, `done`, the calibration time, the supply current, the edge, the attenuation at 5 MHz, the ripple and HD3:
+The core is drawn by scripts/core_layout.py with the kit's PCells and explicit wires. The four arrays (C1, C_L2, C_A and C_B) are built of equal unit capacitors of each array's own size and are placed point-symmetric about one centre in the column pattern c1 ca cl2 cb cb cl2 ca c1, inside a ring of dummy units tied to vss. The seven units and four CMFB amplifiers stand in two tiers of one row, master and section interleaved, with a dummy device at each end. The extracted wiring of each array node, the wiring inside the units included, is taken off that array's fixed part, so the extracted master at code 14 lies within 0.1 percent of the schematic with estimated loads.
+
+The figures of the drawn core are listed below.
+
+| Figure | Value |
+|---|---|
+| size | 1077.7 x 314.8 um |
+| DRC (KLayout, the kit's deck) | no violation |
+| LVS (Magic and netgen) | 554 devices and 23 ports match |
+| wiring capacitance | 10.34 pF in 3,206 capacitors |
+| master at code 14, extracted (core row) | 1.932 MHz at tt, 1.555 at ss_hot, 2.420 at ff_cold (own limits 1.406 to 2.581) |
+| devices simulated | 176 transistors (674 fingers merged), 476 MIM units of which 124 are dummies |
+
+![core layout](doc/core_layout.png)
+
+## 5 Use
+
+The main job is a whole-circuit calibration at the typical corner. It builds the co-simulation library, draws and extracts the core, runs the calibration transient with every analog block as transistors, then runs the filter in AC and with a 1 MHz tone at the code found, and prints the code, `done`, the calibration time, the supply current, the edge and its error, the attenuation at 5 MHz, the ripple and HD3:
 
 ```
 make calibrate
 ```
 
-The project's own tests (measurement code, the co-simulated logic) run with:
+The core alone is drawn with `make layout` (build/gds/core.gds) and extracted for simulation with `make sim-netlist`. The project's own tests (measurement code, the finger merge, the co-simulated logic) run with:
 
 ```
 make test
 ```
 
-Sign-off of every configuration in signoff/ runs with `make signoff`, and CI runs `.ci/run`, which installs what it uses, builds, runs `make test` and then `signoff run` on each configuration. One run of `.ci/run` took 1,323 s of wall time on 8 cores, most of it in the four whole-circuit calibration transients. It used 165 minutes of CPU time, so a 2-core machine needs about 85 minutes.
+Sign-off of every configuration in signoff/ runs with `make signoff`, and CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, draws and extracts the core, and then runs `signoff run` on each configuration. One run of `.ci/run` on a clean clone of commit 8d6e2b6 took 1,145 s of wall time on 8 cores and 127.1 minutes of CPU time, so a 2-core machine needs about 65 minutes.
 
-## 5 Tools
+## 6 Tools
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Python 3 with NumPy and pytest, and the IHP SG13G2 kit in $PDK_ROOT. `signoff` judges the project and is not part of it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, with its reason.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Magic, netgen, KLayout with its Python module ($PYTHON_EXE), Python 3 with NumPy and pytest, and the IHP SG13G2 kit in $PDK_ROOT. `signoff` judges the project and is not part of it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, with its reason.
 
-## 6 Notes on the simulations
+## 7 Notes on the simulations
 
-The ladder's operating point does not converge by gmin or source stepping, and ngspice finds it by its transient fallback. The sign-off run notes this for the span, offset and mismatch benches. The same operating point was reached with three different option sets.
+The ladder's operating point does not converge by gmin or source stepping from power-up. The span bench settles each code by a 20 us power-up transient and solves the operating point by Newton from that state, the offset bench takes its figure from the settled transient, and the mismatch bench starts every analysis from a 20 us transient and checks that the master had stopped drifting. The sign-off run notes that transient as the fallback for the mismatch bench.
 
-The calibration transient runs ngspice's default truncation tolerance for circuits with XSPICE devices. With the looser analog tolerance it needed a third fewer timepoints but stopped twice with 'timestep too small' where a logic event fell next to an analog breakpoint. The system bench therefore repeats a calibration that stops this way on a shifted time grid, and prints the number of attempts. Every corner of the run above needed one.
+The calibration transient runs ngspice's default truncation tolerance for circuits with XSPICE devices. The clk pin carries no estimated wire capacitor, because in the calibration it reaches only the co-simulated logic, and a 20 fF load behind the 100 ohm source made every clock edge stiff (72,683 timepoints at tt against 43,920 without it). The clock has 4 ns edges. A calibration that stops with 'timestep too small' is repeated on a shifted time grid, and the system bench prints the number of attempts.
 
-The master settles at 135 to 159 mV peak differential, not at the 60 mV of the plan. The target count of 133 comes from the master's transient frequency at tt, so the compression that this amplitude causes is calibrated out at tt, and its spread over the corners lies inside the edge figures above.
+The master's loop margins (its common-mode loops and a section unit's booster) are taken in copies of the schematic core, because the extracted core is one flat netlist with no instance to open. Every other master figure comes from the extracted core.
+
+The master settles at 150 to 185 mV peak differential over the corners. The target count of 131 comes from the extracted master at tt: its counts at codes 12, 13 and 14 are 128.19, 130.42 and 132.50, the ladder's edge crosses 2.55 MHz at code 12.5, and the target is the count there plus half a code step and half a count.
