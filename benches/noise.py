@@ -10,7 +10,7 @@ TARGET_HZ = 2.55e6
 
 
 def edge_at(header, netlist, folder, vdd, code):
-    freq, gain = system.response(header, netlist, folder, vdd, code)
+    freq, gain, _ = system.response(header, netlist, folder, vdd, code)
     return measure.edge(freq, gain)
 
 

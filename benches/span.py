@@ -12,25 +12,9 @@ CODES = (0, 31)
 SETTLE_US = 20
 
 
-def ladder_deck(header, netlist, vdd, code, analysis):
-    return f"""
-.include {header}
-.include {netlist}
-.include {sd.STDCELLS}
-{sd.project_cells("ladder")}
-{system.sources(vdd)}
-{sd.code_drivers(vdd, code)}
-vosc osc_en 0 0
-xbias ibias en osc_en vbn vbn_m vcn vcp vcm vdd vss bias
-xladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an vbn vbn_m vcn vcp vcm vdd vss ladder
-{analysis}
-"""
-
-
 def settle(header, netlist, folder, vdd, code):
     """Node voltages at the end of a power-up transient, as nodesets."""
     analysis = f"""
-ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 vsp srcp icm 0
 vsn srcn icm 0
 .control
@@ -40,7 +24,8 @@ tran 20n {SETTLE_US}u 0 100n uic
 wrnodev settled.ic
 .endc
 """
-    sd.run(folder, f"settle{code}", ladder_deck(header, netlist, vdd, code, analysis))
+    enable = f"ven en 0 pwl(0 0 1u 0 1.01u {vdd})"
+    sd.run(folder, f"settle{code}", system.filter_deck(header, netlist, vdd, code, analysis, enable))
     text = (folder / "settled.ic").read_text()
     nodesets = re.findall(r"(?m)^\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", text)
     if len(nodesets) < 100:
@@ -50,26 +35,12 @@ wrnodev settled.ic
 
 
 def response(header, netlist, folder, vdd, code):
-    """Ladder gain in AC, the operating point found by Newton from the settled state."""
-    analysis = f"""
-ven en 0 {vdd}
-vsp srcp icm dc 0 ac 0.5
-vsn srcn icm dc 0 ac -0.5
-{settle(header, netlist, folder, vdd, code)}
-.ac dec 200 50k 20meg
-.control
-set num_threads=1
-set wr_singlescale
-run
-wrdata response.txt vdb(outp, outn)
-.endc
-"""
-    text = sd.run(folder, f"response{code}", ladder_deck(header, netlist, vdd, code, analysis))
+    """Ladder edge in AC, the operating point found by Newton from the settled state."""
+    freq, gain, text = system.response(header, netlist, folder, vdd, code, f"response{code}", 200,
+                                       settle(header, netlist, folder, vdd, code))
     if "Transient op" in text:
         raise sd.SimulationError(f"the operating point at code {code} needed the transient fallback")
-    data = measure.read_table(folder / "response.txt", 2)
-    (folder / "response.txt").rename(folder / f"response{code}.txt")
-    return measure.edge(data[:, 0], data[:, 1])
+    return measure.edge(freq, gain)
 
 
 def switches(header, netlist, folder, vdd):

@@ -92,7 +92,8 @@ end
 """
 
 
-def filter_deck(header, netlist, vdd, code, analysis):
+def filter_deck(header, netlist, vdd, code, analysis, enable=None):
+    """The ladder at a fixed code with the master off, enabled by a static en unless told otherwise."""
     return f"""
 .include {header}
 .include {netlist}
@@ -100,7 +101,7 @@ def filter_deck(header, netlist, vdd, code, analysis):
 {sd.project_cells(*FILTER_CELLS)}
 {sources(vdd)}
 {sd.code_drivers(vdd, code)}
-ven en 0 {vdd}
+{enable or f"ven en 0 {vdd}"}
 vosc osc_en 0 0
 xbias ibias en osc_en vbn vbn_m vcn vcp vcm vdd vss bias
 xladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an vbn vbn_m vcn vcp vcm vdd vss ladder
@@ -108,21 +109,23 @@ xladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an vbn vbn_m vcn vcp vcm vdd 
 """
 
 
-def response(header, netlist, folder, vdd, code):
-    analysis = """
+def response(header, netlist, folder, vdd, code, name="response", per_decade=400, nodesets=""):
+    """Differential gain in AC at a fixed code, and the log of its run."""
+    analysis = f"""
 vsp srcp icm dc 0 ac 0.5
 vsn srcn icm dc 0 ac -0.5
-.ac dec 400 50k 20meg
+{nodesets}
+.ac dec {per_decade} 50k 20meg
 .control
 set num_threads=1
 set wr_singlescale
 run
-wrdata response.txt vdb(outp, outn)
+wrdata {name}.txt vdb(outp, outn)
 .endc
 """
-    sd.run(folder, "response", filter_deck(header, netlist, vdd, code, analysis))
-    data = measure.read_table(folder / "response.txt", 2)
-    return data[:, 0], data[:, 1]
+    text = sd.run(folder, name, filter_deck(header, netlist, vdd, code, analysis))
+    data = measure.read_table(folder / f"{name}.txt", 2)
+    return data[:, 0], data[:, 1], text
 
 
 def distortion(header, netlist, folder, vdd, code):
@@ -154,7 +157,7 @@ def bench():
     yield f"done = {int(done)}"
     yield f"cal_us = {sd.value(text, 'cal') * 1e6:.3f}" if done else "cal_us = nan"
     yield f"idd_ma = {-sd.value(text, 'idd_a') * 1e3:.4f}"
-    freq, gain = response(header, netlist, folder, vdd, code)
+    freq, gain, _ = response(header, netlist, folder, vdd, code)
     edge = measure.edge(freq, gain)
     yield f"edge_mhz = {edge / 1e6:.4f}"
     yield f"edge_error_pct = {measure.edge_error_pct(edge):.2f}"
