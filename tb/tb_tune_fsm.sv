@@ -66,10 +66,11 @@ module tb_tune_fsm;
         while (osc_en === 1'b1) begin
             if (osc_mode == MODE_STUCK) begin
                 bench_osc = 1'b1;
-                @(osc_en);
+                @(osc_en or osc_mode or start_cycle);
             end else if (osc_mode == MODE_DEAD || osc_mode == MODE_MODEL
                          || (osc_mode == MODE_STALL && cycle - start_cycle >= stall_cycle)) begin
-                @(osc_en);
+                bench_osc = 1'b0;
+                @(osc_en or osc_mode or start_cycle);
             end else begin
                 bench_osc = 1'b1;
                 #(period_ns[code] / 2.0);
@@ -220,10 +221,10 @@ module tb_tune_fsm;
     task automatic stall_in_count(input int n);
         int end_cycle;
         int expected;
-        osc_mode = MODE_STALL;
         reference_search();
         stall_cycle = $rtoi(trial_start(n) + 10.0 * reference_period[n] / CLOCK_NS);
         pulse_start();
+        osc_mode = MODE_STALL;
         trials_seen = 0;
         expect_started();
         wait_end(SYNC_EDGES + SETTLE + 5 * WATCHDOG + 16, end_cycle);
@@ -542,6 +543,8 @@ module tb_tune_fsm;
     initial begin
         #50_000_000;
         $display("FAIL %s: simulation time limit reached", case_name);
+        $display("cases = %0d", cases);
+        $display("checks = %0d", checks + 1);
         $display("failures = %0d", failures + 1);
         $finish;
     end
