@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout sim-netlist layout-picture test calibrate signoff clean
+.PHONY: all cosim layout sim-netlist layout-picture flow test calibrate signoff clean
 
 all: cosim sim-netlist
 
@@ -27,6 +27,11 @@ sim-netlist: layout
 # picture of the core for the documentation, committed
 layout-picture:
 	$(PYTHON_EXE) scripts/core_layout.py build/gds/core.gds doc/core_layout.png
+
+# ---------------------------------------------------------------- logic
+# stock OpenROAD flow of tune_fsm into build/flow, read by the flow and reset benches
+flow:
+	flow/run.sh
 
 # ---------------------------------------------------------------- checks
 test: cosim
