@@ -4,6 +4,8 @@
 # Stock OpenROAD flow of tune_fsm into build/flow
 # ============================================================================
 set -euo pipefail
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
+: "${PDK_ROOT:?PDK_ROOT must name the kits}"
 cd "$(dirname "$0")/.."
 root=$PWD
 

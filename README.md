@@ -150,3 +150,37 @@ The calibration transient runs ngspice's default truncation tolerance for circui
 The master's loop margins (its common-mode loops and a section unit's booster) are taken in copies of the schematic core, because the extracted core is one flat netlist with no instance to open. Every other master figure comes from the extracted core.
 
 The master settles at 150 to 185 mV peak differential over the corners. The target count of 131 comes from the extracted master at tt: its counts at codes 12, 13 and 14 are 128.19, 130.42 and 132.50, the ladder's edge crosses 2.55 MHz at code 12.5, and the target is the count there plus half a code step and half a count.
+
+## 8 Logic
+
+The state machine tune_fsm is checked by a self-checking testbench, a reset test and the stock OpenROAD flow of the kit. Each is a command bench of signoff/faithcutoff.toml that runs once, because no process corner bears on it, and the flow bench times the routed block at the Liberty slow and fast corners itself. `make flow` runs flow/run.sh, which takes rtl/tune_fsm.sv through the flow in $FLOW_HOME (platform ihp-sg13g2) into build/flow. CI runs it ahead of sign-off, because the reset test and the flow bench read its routed netlist, parasitics and reports. The tools are Icarus Verilog 13, Yosys with its slang front end, OpenROAD and OpenSTA.
+
+The logic bench (tb/tb_tune_fsm.sv) compiles rtl/tune_fsm.sv from the project root and drives it with a square-wave master whose period per code follows the array law C(k) = C_nom (0.72 + 0.02 k). Every result is compared with a reference search written in the testbench, which follows every branch that a trial with a real count between 130 and 131 can take, and with a window of clock cycles from start to done. Its cases are listed below.
+
+| Case | Checked |
+|---|---|
+| one sweep per correct code, 0 to 31, and one slower than the target at every code | code, done, osc_en, cycles to done |
+| 97-step fine sweep with the decision anywhere between codes | code and cycles against every branch of the reference |
+| flat masters at counts of 129.95 and 131.05 | codes 31 and 0 |
+| master at a count of 256, the slowest inside the watchdog | code 0, done |
+| dead master, master stuck high, master too slow for the watchdog | code 14, done low, osc_en low after exactly 387 cycles |
+| master stalled in the count of trial 1, 3 and 5 | the watchdog 320 cycles after that trial began, code 14 |
+| start during a calibration, retry after the watchdog | new search from code 16, correct code |
+| en dropped in a trial and after done | reset values within 1 ns, then a correct calibration |
+| clock stopped while idle and during a trial | outputs held, an end after the restart, then a correct calibration |
+| tt table of the master model | not run yet, counted as one failure |
+
+The reset test (tb/tb_reset.sv) runs the RTL and the routed netlist with the kit's sg13g2 cell models. Every output bit is unknown before reset, reset is asserted with the clock running, and each bit that is unknown or off its reset value (code 14, done and osc_en low) is counted, during reset and after its release. The planted logic fault (tests/faults/count_watchdog.patch) leaves the watchdog out of the count state, and the logic bench fails it in 16 checks.
+
+The figures below come from `signoff sim` runs of the logic, reset and flow benches at tt, and from one `make flow` run on 2 cores.
+
+| Figure | Value | Bench |
+|---|---|---|
+| logic bench | 146 cases, 1,066 checks, 0 failed, plus the tt table case not run | logic |
+| output bits unknown or off the reset value | 0 on the RTL, 0 on the routed netlist | reset |
+| routing, DRC and antenna violations | 0 (detailed router, check_drc on the final layout, check_antennas) | flow |
+| worst setup slack, 5% derate | 48.916 ns at slow (1.08 V, 125 C) | flow |
+| worst hold slack, 5% derate | 0.093 ns at fast (1.32 V, -40 C) | flow |
+| cell area | 5,597.2 um2 in 354 cells, on a 150 x 150 um block | flow |
+| power | 58.1 uW at the typical Liberty (1.20 V, 25 C), 16 MHz clock, inputs toggling 0.1 times a cycle | flow |
+| flow run time | 74 s of wall time and 1.6 CPU minutes | make flow |
