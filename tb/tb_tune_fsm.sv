@@ -81,7 +81,7 @@ module tb_tune_fsm;
     end
 
     // ------------------------------------------------------------ master model
-    logic model_osc = 1'b0;
+    logic model_osc;
 
 `ifdef MASTER_MODEL
     logic       characterising = 1'b0;
@@ -97,6 +97,8 @@ module tb_tune_fsm;
         .code (model_code),
         .osc  (model_osc)
     );
+`else
+    assign model_osc = 1'b0;
 `endif
 
     assign osc = (osc_mode == MODE_MODEL) ? model_osc : bench_osc;
@@ -317,9 +319,11 @@ module tb_tune_fsm;
     // Measures the model's period at every code, 8 periods after 2 skipped.
     task automatic characterise_model;
         real first_ns;
-        real start_s;
         osc_mode = MODE_MODEL;
         characterising = 1'b1;
+
+        // Waits well past the master's start-up limit of 3 us before the first period.
+        #10000;
         for (int k = 0; k < 32; k++) begin
             characterise_code = k[4:0];
             repeat (SKIP_RISES + 1) @(posedge model_osc);
@@ -350,8 +354,9 @@ module tb_tune_fsm;
         #1;
         expect_reset_values("idle before start");
 
+
 `ifdef MASTER_MODEL
-        // tt table of the master model
+        // tt table of the master model, run alone because the model steps every nanosecond
         begin_case("model_tt_table");
         characterise_model();
         for (int k = 0; k < 32; k += 31)
@@ -360,9 +365,7 @@ module tb_tune_fsm;
         osc_mode = MODE_MODEL;
         calibrate_and_check();
         $display("model_tt_table code = %0d", code);
-        osc_mode = MODE_TABLE;
-`endif
-
+`else
         // one sweep per correct code, threshold midway between codes
         for (int correct = 0; correct < 32; correct++) begin
             begin_case($sformatf("sweep_code_%0d", correct));
@@ -531,6 +534,8 @@ module tb_tune_fsm;
         begin_case("calibration_after_clock_restart");
         calibrate_and_check();
         check(code === 12, $sformatf("code %0d, correct code 12", code));
+
+`endif
 
         // ------------------------------------------------------------ summary
         $display("cases = %0d", cases);
