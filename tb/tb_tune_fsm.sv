@@ -104,7 +104,7 @@ module tb_tune_fsm;
     assign osc = (osc_mode == MODE_MODEL) ? model_osc : bench_osc;
 
     // ------------------------------------------------------------ bookkeeping
-    string case_name = "reset";
+    string case_name = "";
     int    checks = 0;
     int    failures = 0;
     int    cases = 0;
@@ -342,6 +342,7 @@ module tb_tune_fsm;
         watchdog_cycle = SYNC_EDGES + SETTLE + WATCHDOG;
 
         // reset with the clock running
+        begin_case("reset_values");
         set_law(law_count0(14));
         repeat (5) @(posedge clk);
         #7;
