@@ -176,7 +176,7 @@ The figures below come from `signoff sim` runs of the logic, reset and flow benc
 
 | Figure | Value | Bench |
 |---|---|---|
-| logic bench | 146 cases, 1,066 checks, 0 failed, plus the tt table case not run | logic |
+| logic bench | 147 cases, 1,066 checks, 0 failed, plus the tt table case not run | logic |
 | output bits unknown or off the reset value | 0 on the RTL, 0 on the routed netlist | reset |
 | routing, DRC and antenna violations | 0 (detailed router, check_drc on the final layout, check_antennas) | flow |
 | worst setup slack, 5% derate | 48.916 ns at slow (1.08 V, 125 C) | flow |
