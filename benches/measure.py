@@ -219,3 +219,31 @@ def worst(values):
     if not values or not all(map(math.isfinite, values)):
         raise MeasureError("a figure to compare is missing")
     return max(values)
+
+
+# ---------------------------------------------------------------- code search
+def nearest_code(edge_of, target_hz, last=31):
+    """Code whose edge lies nearest the target, for an edge that falls with the code.
+
+    The arrays hold C(k) = C0 + k dC, so 1/edge is nearly linear in k: the ends
+    place the first guess, and the walk then moves a code at a time while the
+    edge comes nearer.
+    """
+    edges = {}
+
+    def edge(code):
+        if code not in edges:
+            edges[code] = float(edge_of(code))
+            if not (math.isfinite(edges[code]) and edges[code] > 0):
+                raise MeasureError(f"the edge at code {code} is missing")
+        return edges[code]
+
+    low, high = edge(0), edge(last)
+    if not low > high:
+        raise MeasureError("the edge does not fall with the code")
+    slope = (1 / high - 1 / low) / last
+    code = min(max(round((1 / target_hz - 1 / low) / slope), 0), last)
+    step = 1 if edge(code) > target_hz else -1
+    while 0 <= code + step <= last and abs(edge(code + step) - target_hz) < abs(edge(code) - target_hz):
+        code += step
+    return code, edges

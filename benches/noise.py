@@ -15,14 +15,7 @@ def edge_at(header, netlist, folder, vdd, code):
 
 
 def search(header, netlist, folder, vdd):
-    """Largest code whose edge stays above the target, then the nearer of it and the next."""
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if edge_at(header, netlist, folder, vdd, code | bit) > TARGET_HZ:
-            code |= bit
-    low = abs(edge_at(header, netlist, folder, vdd, code) - TARGET_HZ)
-    if code < 31 and abs(edge_at(header, netlist, folder, vdd, code + 1) - TARGET_HZ) < low:
-        code += 1
+    code, _ = measure.nearest_code(lambda code: edge_at(header, netlist, folder, vdd, code), TARGET_HZ)
     return code
 
 

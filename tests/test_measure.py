@@ -243,3 +243,34 @@ def test_worst_in_either_order(values):
 def test_worst_with_missing_figure_fails():
     with pytest.raises(measure.MeasureError):
         measure.worst([1e-6, float("nan")])
+
+
+# ---------------------------------------------------------------- code search
+def array_edge(code, first=3.1e6, bend=0.0):
+    """Edge of arrays C0 + k dC with a small bow, falling from first."""
+    return first / (1 + 0.028 * code + bend * code * (31 - code) / 31)
+
+
+@pytest.mark.parametrize("bend", [0.0, 0.004, -0.004])
+@pytest.mark.parametrize("target", [2.2e6, 2.55e6, 2.9e6])
+def test_nearest_code_matches_full_scan(bend, target):
+    code, edges = measure.nearest_code(lambda k: array_edge(k, bend=bend), target)
+    scan = min(range(32), key=lambda k: abs(array_edge(k, bend=bend) - target))
+    assert code == scan
+    assert len(edges) <= 6
+
+
+def test_nearest_code_clamps_at_the_ends():
+    assert measure.nearest_code(array_edge, 4e6)[0] == 0
+    assert measure.nearest_code(array_edge, 1e6)[0] == 31
+
+
+def test_nearest_code_of_rising_edge_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code(lambda k: 2e6 + 1e4 * k, 2.55e6)
+
+
+@pytest.mark.parametrize("bad", [math.nan, 0.0, -2.5e6])
+def test_nearest_code_of_missing_edge_fails(bad):
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code(lambda k: bad if k == 31 else array_edge(k), 2.55e6)
