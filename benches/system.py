@@ -74,6 +74,8 @@ if finished
   resume
 end
 let points = length(time)
+set wr_singlescale
+wrdata calibration.txt v(start) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
 let stop_time = time[length(time) - 1]
 let idle_from = stop_time - 1u
 meas tran t_start when v(start)={vdd / 2} rise=1
