@@ -155,7 +155,7 @@ The master settles at 150 to 185 mV peak differential over the corners. The targ
 
 The state machine tune_fsm is checked by a self-checking testbench, a reset test and the stock OpenROAD flow of the kit. Each is a command bench of signoff/faithcutoff.toml that runs once, because no process corner bears on it, and the flow bench times the routed block at the Liberty slow and fast corners itself. `make flow` runs flow/run.sh, which takes rtl/tune_fsm.sv through the flow in $FLOW_HOME (platform ihp-sg13g2) into build/flow. CI runs it ahead of sign-off, because the reset test and the flow bench read its routed netlist, parasitics and reports. The tools are Icarus Verilog 13, Yosys with its slang front end, OpenROAD and OpenSTA.
 
-The logic bench (tb/tb_tune_fsm.sv) compiles rtl/tune_fsm.sv from the project root and drives it with a square-wave master whose period per code follows the array law C(k) = C_nom (0.72 + 0.02 k). Every result is compared with a reference search written in the testbench, which follows every branch that a trial with a real count between 130 and 131 can take, and with a window of clock cycles from start to done. Its cases are listed below.
+The logic bench (tb/tb_tune_fsm.sv) compiles rtl/tune_fsm.sv from the project root and drives it with a square-wave master whose period per code follows the array law C(k) = C_nom (0.72 + 0.02 k). It also reruns the master's block simulations at tt through benches/model.py, measures the master model's period at every code, and calibrates against the model. The model steps every nanosecond, so its case runs in a simulation of its own. Every result is compared with a reference search written in the testbench, which follows every branch that a trial with a real count between 130 and 131 can take, and with a window of clock cycles from start to done. Its cases are listed below.
 
 | Case | Checked |
 |---|---|
@@ -168,15 +168,16 @@ The logic bench (tb/tb_tune_fsm.sv) compiles rtl/tune_fsm.sv from the project ro
 | start during a calibration, retry after the watchdog | new search from code 16, correct code |
 | en dropped in a trial and after done | reset values within 1 ns, then a correct calibration |
 | clock stopped while idle and during a trial | outputs held, an end after the restart, then a correct calibration |
-| tt table of the master model | not run yet, counted as one failure |
+| tt table of the master model, from the master's block runs at tt | code and cycles against the reference on the model's measured periods |
 
-The reset test (tb/tb_reset.sv) runs the RTL and the routed netlist with the kit's sg13g2 cell models. Every output bit is unknown before reset, reset is asserted with the clock running, and each bit that is unknown or off its reset value (code 14, done and osc_en low) is counted, during reset and after its release. The planted logic fault (tests/faults/count_watchdog.patch) leaves the watchdog out of the count state, and the logic bench fails it in 16 checks.
+The reset test (tb/tb_reset.sv) runs the RTL and the routed netlist with the kit's sg13g2 cell models. Every output bit is unknown before reset, reset is asserted with the clock running, and each bit that is unknown or off its reset value (code 14, done and osc_en low) is counted, during reset and after its release. The planted logic fault (tests/faults/count_watchdog.patch) leaves the watchdog out of the count state, and the logic bench fails on it in 16 checks.
 
 The figures below come from `signoff sim` runs of the logic, reset and flow benches at tt, and from one `make flow` run on 2 cores.
 
 | Figure | Value | Bench |
 |---|---|---|
-| logic bench | 147 cases, 1,066 checks, 0 failed, plus the tt table case not run | logic |
+| logic bench | 149 cases, 1,075 checks, 0 failed | logic |
+| code found on the master model at tt | 13 (model counts 99.87 at code 0 and 174.50 at code 31) | logic |
 | output bits unknown or off the reset value | 0 on the RTL, 0 on the routed netlist | reset |
 | routing, DRC and antenna violations | 0 (detailed router, check_drc on the final layout, check_antennas) | flow |
 | worst setup slack, 5% derate | 48.916 ns at slow (1.08 V, 125 C) | flow |
