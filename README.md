@@ -102,7 +102,7 @@ Further figures at tt, from the same run, are listed below.
 
 The planted circuit fault (bit 4 of the shunt array drawn with the unit capacitor of bit 0) aims at the tuning span row. The faults check could not judge it, because the tuning span row already fails at ss_cold without the fault. It is on the open list until that row holds again. The planted layout fault (the trims of C1 and C_L2 swapped in the layout script) fails LVS of the core.
 
-The items still open are listed with their reasons in signoff/pending. They are the real-number model and its agreement row, the logic bench, the Icarus reset test, the OpenROAD flow and its slack rows, the model and logic faults, the ripple and tuning span at ss_cold with the drawn core, the master node B common mode at ss_cold, and three crossed corners. The last line of the faithcutoff run is therefore SIGNOFF OPEN.
+The items still open are listed with their reasons in signoff/pending. They are the real-number model and its agreement row, the model fault, the ripple and tuning span at ss_cold with the drawn core, the master node B common mode at ss_cold, and three crossed corners. The last line of the faithcutoff run is therefore SIGNOFF OPEN.
 
 ## 4 Layout
 
@@ -185,3 +185,4 @@ The figures below come from `signoff sim` runs of the logic, reset and flow benc
 | cell area | 5,597.2 um2 in 354 cells, on a 150 x 150 um block | flow |
 | power | 58.1 uW at the typical Liberty (1.20 V, 25 C), 16 MHz clock, inputs toggling 0.1 times a cycle | flow |
 | flow run time | 74 s of wall time and 1.6 CPU minutes | make flow |
+| logic bench run time | 49 s, mostly the master's block runs | logic |
