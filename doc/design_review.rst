@@ -45,12 +45,12 @@ The findings of the first review are listed in the table below.
      - A target of nominal count plus one does not centre a truncating search.
      - medium
      - Target = count at the ideal code + half a code step + half a count.
-     - edge row at every corner, logic bench sweeps (pending)
+     - edge row at every corner, logic bench (synthetic sweeps against a reference search)
    * - 6
      - A stalled master leaves osc_en high and the machine waiting.
      - medium
      - A 320-cycle watchdog per trial returns the code to 14, drops osc_en and keeps done low.
-     - co-simulation smoke test (stuck oscillator), logic bench and logic fault (pending)
+     - co-simulation smoke test (stuck oscillator), logic bench (dead, stuck and slow oscillator, stalls in every trial), logic fault (count watchdog removed)
    * - 7
      - One CMFB loop per unit let several loops fight over one node.
      - medium
@@ -164,8 +164,8 @@ The first cut was reviewed once it calibrated at every locked corner. The findin
    * - 23
      - A logic bench at tt alone cannot use frequency tables of the other corners.
      - medium
-     - Not built yet. The logic bench is to sweep synthetic frequencies over the codes the corners reach.
-     - pending with the logic bench
+     - The logic bench runs the master model with the tt table from its own block runs at tt, and synthetic frequency sweeps whose correct codes run from 2 to 29, each checked against a reference search written in the testbench.
+     - logic bench (logic_bench row, 149 cases and no failure at tt)
    * - 24
      - A linear model shows no two-tone product.
      - medium
