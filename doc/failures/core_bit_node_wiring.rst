@@ -5,12 +5,96 @@ With the extracted core in the whole-circuit calibration the ripple at ss_cold i
 The other corners hold (0.252 dB at tt, code 12, 0.284 dB at ss_hot, code 2, 0.227 dB at ff_cold, code 26), and the edge stays within 1.9 percent.
 
 The drawn arrays tune over a narrower range than the schematic arrays of the rest of the ladder.
-Each bit's units are spread over the common-centroid grid, so the node between a bit's units and its switch is a track across the grid, and extraction gives it 25 to 44 fF at bit 0 and 100 to 215 fF at bits 1 to 4.
+Each bit's units are spread over the common-centroid grid, so the node between a bit's units and its switch is a track across the grid, and extraction gives it 24 to 44 fF on the p side and 86 to 117 fF on the n side at bit 0, and 80 to 224 fF at bits 1 to 4.
 An open bit keeps that capacitance in series with its units, so the core's arrays hold more capacitance than intended at low codes and less at high codes, while their fixed parts were matched at code 14.
 The extracted master gives 2.5648 and 1.4671 MHz at codes 0 and 31, 4.7 percent below and 2.2 percent above the schematic.
 The calibration follows the master, so at low codes the undrawn arrays of the ladder end up with too little capacitance against C1 and C_L2, and the ladder's shape moves.
+The same shift gives 0.38 dB of ripple at code 0 and ss_cold, so the ladder's 0.3 dB line is crossed at 2.35 MHz instead of near 2.9 MHz.
 
-The fix is to keep the bit nodes local: a switch beside each unit, so that only the switch gates run across the grid, at the cost of about 200 more transistors in every simulation of the core.
-The same shift gives 0.38 dB of ripple at code 0 and ss_cold, so the ladder's 0.3 dB line is crossed at 2.35 MHz instead of near 2.9 MHz and the tuning span at ss_cold falls below 1.667.
-At that point the span bench also finds no Newton operating point from its settled state, and it stops rather than take the fallback.
-Until the bit nodes are local, the ripple and the tuning span at ss_cold stay on the open list.
+1 Tuning of the drawn arrays
+----------------------------
+
+Each array was driven on its own in AC at 2.55 MHz and tt, from the extraction with every other net grounded, and the table gives each bit's step from code 0 in steps of the ideal LSB (0.02 of the array's nominal value).
+
+==============================  ======  ======  ======  ======  ======  ==========  ========
+Array                           bit 0   bit 1   bit 2   bit 3   bit 4   14 down     14 up
+                                                                        to 0        to 31
+==============================  ======  ======  ======  ======  ======  ==========  ========
+C1, drawn                       0.701   0.555   0.736   0.861   0.938   0.783       0.920
+C_L2, drawn                     0.699   0.568   0.730   0.855   0.936   0.783       0.922
+C_A, drawn                      0.896   0.739   0.836   0.902   0.925   0.857       0.917
+C_B, drawn                      0.916   0.758   0.837   0.900   0.925   0.860       0.919
+cap_array, schematic            0.987   0.987   0.991   0.991   0.992   0.991       0.991
+==============================  ======  ======  ======  ======  ======  ==========  ========
+
+The last two columns are the mean step from code 14 down to 0 and up to 31.
+The step from code 15 to 16 is 3.3 LSB in C1 and C_L2 and 1.9 LSB in C_A and C_B.
+The master's arrays lose less of their range than C1 and C_L2.
+
+2 Attempts
+----------
+
+Ripple figures come from the ladder with the extracted core at ss_cold, settled as the span bench does and solved from its transient operating point (section 4), and span figures from the span bench at each corner.
+The ripple is taken at code 5, the calibrated code.
+
+Estimated bit-node wiring on the undrawn arrays came first.
+The bit nodes of cap_array and cap_series were brought out as ports, and the ladder loaded each with kx times the capacitance of its bit, kx being 0.41, 0.76, 0.35, 0.155 and 0.058 for bits 0 to 4.
+With these loads the schematic arrays follow C1 and C_L2 within 0.08 LSB at every code.
+A load to vss on a series array leaves its coupling tuning over the full range, so the series arrays were also tried with the load to their node end.
+The table gives the figures.
+
+================================  ==========  ==========  ======  ======  =======
+Ladder                            ripple at   ripple at   span    span    span
+                                  code 5, dB  code 0, dB  tt      ss_hot  ff_cold
+================================  ==========  ==========  ======  ======  =======
+drawn core, present arrays        0.338       see below   1.819   1.838   1.788
+series loads to vss               0.309       0.340       1.742
+series loads to the node end      0.300       0.310       1.706   1.720   1.692
+================================  ==========  ==========  ======  ======  =======
+
+With the present arrays the gain at code 0 falls 0.404 dB below its 100 kHz value at 2.6 MHz, and the edge line is crossed at 2.33 MHz.
+The whole-circuit calibration at ss_cold with the loads to the node end found code 5, with the edge at 2.4467 MHz (4.05 percent low, below the 2.448 MHz row) and 0.300 dB of ripple.
+Once every ladder array tunes like C1 and C_L2, the master's arrays tune more than the ladder's at low codes, so the ladder lands low.
+The attempt fails on the edge and leaves no ripple margin, so it is not in the design.
+
+Restoring the range with larger bits (the second attempt) was not run, because the first attempt failed on its edge and ripple and not on its span.
+
+Local bit nodes (the third attempt) were bounded from above by removing every extracted capacitor on a bit node (1,333 capacitors).
+The ripple at code 5 was then 0.312 dB with the edge at 2.5721 MHz, so local bit nodes cannot hold the row, and the switch beside each unit was not drawn.
+
+3 Where the ripple comes from
+-----------------------------
+
+Parts of the extracted wiring were removed in turn from the present design, and the table gives the ripple at code 5.
+The units' inner nets are the nets inside the four section units, and their capacitors to a ladder node were kept.
+
+==================================================================  =========  ==========
+Extraction                                                          ripple,    edge, MHz
+                                                                    dB
+==================================================================  =========  ==========
+as drawn                                                            0.338      2.5511
+every capacitor on a bit node removed                               0.312      2.5721
+couplings between v1, x2 and v3 moved to vss (57 fF)                0.338      2.5513
+units' inner wiring removed (742 fF)                                0.251      2.6277
+couplings between inner nets of one unit removed (278 fF)           0.279      2.6095
+inner nets to every other net removed (465 fF)                      0.310      2.5839
+sources and tail only                                               0.300      2.5928
+pair drains only                                                    0.300      2.5923
+booster outputs only                                                0.307      2.5857
+PMOS load nets only                                                 0.336      2.5545
+==================================================================  =========  ==========
+
+The wiring inside the drawn section units, on their sources, pair drains and booster outputs, costs about 0.09 dB at ss_cold, the bit nodes about 0.03 dB.
+The X2 phase lead moves it little: 0.329 dB at 24 ohm and 0.348 dB at 52 ohm a side, against 0.338 dB at 38 ohm.
+The same inner wiring on every other unit of the ladder put the gain 0.3 dB down at 2.04 MHz at ss_cold, code 5, and gave 0.340 dB at tt, code 12, against 0.253 dB, so the drawn unit adds loss near the edge that the phase leads were not sized for.
+The ss_cold corner crosses first because the units' own excess phase is smallest there.
+
+Reordering the unit's channel tracks so that a quiet net or a gap flanks every inner net cut the source nodes from 23 to 19 fF and gave 0.314 dB. With the sources' wiring also removed it gave 0.293 dB.
+A channel pitch of 1.0 or 1.5 um gave 0.318 and 0.323 dB.
+
+4 Open
+------
+
+The ripple and the tuning span at ss_cold stay on the open list.
+The ripple needs the drawn unit's inner wiring either cut well below the channel reordering or allowed for in the units and phase leads of the whole ladder.
+The span bench at ss_cold also fails at every code, from the master's floating nodes (failure note on the span bench at ss_cold and the idle master).
