@@ -16,13 +16,15 @@ xpin ibias  en_b   vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 xin  pg     pg     vdd  vdd sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=11.5u ps=13.6u
 xpu  pg     en     vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
 
-* cascode gate line, replica of a load drain 0.33 V below vdd
+* cascode gate line, a load drain about 0.3 V below vdd
+* Put most of the drop on a weak diode, because an rppd drop moves vcp with R
+* and starves the PMOS cascodes at high R.
 xo2  nd     pg     vdd  vdd sg13_lv_pmos w=3u l=2u ng=1 ad=1.0p as=1.0p pd=6.7u ps=6.7u
 xnd  nd     nd     vss  vss sg13_lv_nmos w=6u l=1u ng=3 ad=1.3p as=1.6p pd=8.3u ps=11.1u
 xndo nd     en_b   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xns  vcp    nd     vss  vss sg13_lv_nmos w=6u l=1u ng=3 ad=1.3p as=1.6p pd=8.3u ps=11.1u
-xrv  vdd    rv     vss  rppd w=0.5u l=214u b=0
-xv   vcp    vcp    rv   vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.4p as=1.4p pd=8.7u ps=8.7u
+xrv  vdd    rv     vss  rppd w=0.5u l=100u b=0
+xv   vcp    vcp    rv   vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xvpu vcp    en     vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 
 * tail line, 10 uA into ten reference devices
