@@ -36,5 +36,5 @@ A cascode of 40/1 um (third attempt) needs the line 16 mV higher (rppd 90 um) an
 The unit's excess phase at 2.55 MHz on the unit bench moves by no more than 0.014 degrees in any attempt.
 At the other crossings, each at 70 C and 1.14 V, the second attempt gives 62.46 dB with fs MOS (61.21 dB before), 65.53 dB with sf MOS (62.38 dB) and 66.34 dB with ss MOS and low R and C (64.97 dB).
 
-The second attempt is taken. Its line alone holds every row with the drawn core as it stands, and its cascodes add 1 dB of margin once the core is drawn with them.
+The first attempt is taken, because it holds every row with the core as it is drawn. The wider cascodes of the second attempt would add 1 dB of margin, but the core's units are drawn with 20/1 um cascodes, so they wait until the core is drawn again.
 With the new line on the extracted core the master's worst node common mode falls from 10.4 to 7.5 mV at tt and from 8.7 to 5.6 mV at ff_cold, node A moving 2.2 mV the other way, and the master starts within 0.87 us at tt against 1.12 us.
