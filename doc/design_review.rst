@@ -109,7 +109,7 @@ The first cut was reviewed once it calibrated at every locked corner. The findin
    * - 12
      - At ff MOS with low R and C, 70 C and 1.14 V the unit's G r_out was 59.2 dB, because the pair and its cascode each had only 0.11 V of the pair's Vgs.
      - medium
-     - The booster current source doubled (0.6/0.5 um, 1.2 uA), so the pair keeps 0.13 V. Load degeneration 20 um and the CMFB replica resistor 75 um keep the load headroom. The worst grid point is 60.23 dB.
+     - The booster current source doubled (0.6/0.5 um, 1.2 uA), so the pair keeps 0.13 V. Load degeneration 20 um and the CMFB replica resistor 75 um keep the load headroom. The PMOS cascode gate line takes most of its drop on a weak diode, so it follows R by 34 mV instead of 61 mV. The worst grid point is 60.16 dB.
      - unit_gain_ends row (unit bench at -10 and 70 C, 1.14 and 1.26 V, from every corner), unit_gain row
    * - 13
      - No bench showed the stability of the master's two common-mode loops or of the units' booster loops.
@@ -198,9 +198,9 @@ Each block's shortest bench ran once at the crossings below, outside CI, on the 
      - 60 dB, 0.3 dB
      - holds
    * - ff MOS, high R and C, 70 C, 1.14 V
-     - unit 56.7 dB
+     - unit 60.18 dB with the cascode gate line on a weak diode (56.7 dB before)
      - 60 dB
-     - fails, open
+     - holds
    * - sf MOS, typical R and C, -10 C, 1.14 V
      - master node B common mode 22.97 mV
      - 15 mV
