@@ -10,6 +10,8 @@ import system
 
 CODES = (0, 31)
 SETTLE_US = 20
+# inner nodes of the master's units and CMFBs, drawn or schematic
+IDLE_MASTER = re.compile(r"xcore[._](xg[abd]|xcm[ab])[._]")
 
 
 def settle(header, netlist, folder, vdd, code):
@@ -31,16 +33,38 @@ wrnodev settled.ic
     if len(nodesets) < 100:
         raise sd.SimulationError(f"the settled state of code {code} holds only {len(nodesets)} nodes")
     (folder / "settled.ic").unlink()
-    return "\n".join(f".nodeset {node}={level}" for node, level in nodesets)
+    return nodesets
 
 
 def response(header, netlist, folder, vdd, code):
-    """Ladder edge in AC, the operating point found by Newton from the settled state."""
-    freq, gain, text = system.response(header, netlist, folder, vdd, code, f"response{code}", 200,
-                                       settle(header, netlist, folder, vdd, code))
-    if "Transient op" in text:
-        raise sd.SimulationError(f"the operating point at code {code} needed the transient fallback")
-    return measure.edge(freq, gain)
+    """Ladder edge in AC, the operating point found by Newton alone from the settled state."""
+    settled = settle(header, netlist, folder, vdd, code)
+    name = f"response{code}"
+    # Free the idle master's inner nodes only where their settled levels stop Newton.
+    # Only leakage holds them, and at ss_cold 20 us leaves them up to 0.1 V off.
+    for nodesets in (settled, [(node, level) for node, level in settled if not IDLE_MASTER.search(node)]):
+        analysis = "\n".join(f".nodeset {node}={level}" for node, level in nodesets) + f"""
+vsp srcp icm dc 0 ac 0.5
+vsn srcn icm dc 0 ac -0.5
+.ac dec 200 50k 20meg
+.control
+set num_threads=1
+set wr_singlescale
+* Newton only, without gmin or source stepping or the transient fallback
+optran 1 0 0 0 1u 0
+run
+wrdata {name}.txt vdb(outp, outn)
+.endc
+"""
+        try:
+            sd.run(folder, name, system.filter_deck(header, netlist, vdd, code, analysis))
+        except sd.SimulationError:
+            if "operating point could not be simulated" not in (folder / f"{name}.log").read_text(errors="replace"):
+                raise
+            continue
+        data = measure.read_table(folder / f"{name}.txt", 2)
+        return measure.edge(data[:, 0], data[:, 1])
+    raise sd.SimulationError(f"Newton finds no operating point at code {code} from the settled state")
 
 
 def switches(header, netlist, folder, vdd):
