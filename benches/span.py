@@ -37,12 +37,14 @@ wrnodev settled.ic
 
 
 def response(header, netlist, folder, vdd, code):
-    """Ladder edge in AC, the operating point found by Newton alone from the settled state."""
+    """Ladder edge in AC, the operating point solved from the settled state without the transient fallback."""
     settled = settle(header, netlist, folder, vdd, code)
     name = f"response{code}"
-    # Free the idle master's inner nodes only where their settled levels stop Newton.
-    # Only leakage holds them, and at ss_cold 20 us leaves them up to 0.1 V off.
-    for nodesets in (settled, [(node, level) for node, level in settled if not IDLE_MASTER.search(node)]):
+    # Try Newton alone first, so that a miss costs seconds.
+    # Then free the idle master's inner nodes and allow gmin and source stepping, because
+    # only leakage holds those nodes and at ss_cold 20 us leaves them up to 0.1 V off.
+    free = [(node, level) for node, level in settled if not IDLE_MASTER.search(node)]
+    for nodesets, stepping in ((settled, "0 0"), (free, "1 1")):
         analysis = "\n".join(f".nodeset {node}={level}" for node, level in nodesets) + f"""
 vsp srcp icm dc 0 ac 0.5
 vsn srcn icm dc 0 ac -0.5
@@ -50,8 +52,8 @@ vsn srcn icm dc 0 ac -0.5
 .control
 set num_threads=1
 set wr_singlescale
-* Newton only, without gmin or source stepping or the transient fallback
-optran 1 0 0 0 1u 0
+* Newton, gmin and source stepping as told, no transient operating point
+optran 1 {stepping} 0 1u 0
 run
 wrdata {name}.txt vdb(outp, outn)
 .endc
@@ -64,7 +66,7 @@ wrdata {name}.txt vdb(outp, outn)
             continue
         data = measure.read_table(folder / f"{name}.txt", 2)
         return measure.edge(data[:, 0], data[:, 1])
-    raise sd.SimulationError(f"Newton finds no operating point at code {code} from the settled state")
+    raise sd.SimulationError(f"no operating point at code {code} from the settled state without the transient fallback")
 
 
 def switches(header, netlist, folder, vdd):
