@@ -34,7 +34,7 @@ The master's arrays lose less of their range than C1 and C_L2.
 2 Attempts
 ----------
 
-Ripple figures come from the ladder with the extracted core at ss_cold, settled as the span bench does and solved from its transient operating point (section 4), and span figures from the span bench at each corner.
+Ripple figures come from the ladder with the extracted core at ss_cold, settled as the span bench does and solved from the transient operating point, and span figures from the span bench at each corner.
 The ripple is taken at code 5, the calibrated code.
 
 Estimated bit-node wiring on the undrawn arrays came first.
@@ -61,6 +61,28 @@ Restoring the range with larger bits (the second attempt) was not run, because t
 
 Local bit nodes (the third attempt) were bounded from above by removing every extracted capacitor on a bit node (1,333 capacitors).
 The ripple at code 5 was then 0.312 dB with the edge at 2.5721 MHz, so local bit nodes cannot hold the row, and the switch beside each unit was not drawn.
+
+The X4 phase lead lies in the undrawn part of the ladder, so the fourth attempt scanned it with the drawn core unchanged.
+Each figure comes from the ladder AC at a corner's calibrated code, or at the code nearest 2.55 MHz at a crossed corner, settled as the span bench does and solved by Newton, and the lead resistance is the model's at tt.
+By Newton the present design gives 0.328 dB at ss_cold and code 5 with the edge at 2.5650 MHz, where the transient operating point gave 0.338 dB at 2.5511 MHz, because that point leaves the open bit nodes charged to -0.19 to 0.46 V while Newton puts them at 0 V.
+The table gives the ripple in dB for each X4 lead, a side.
+
+=======================  =======  =======  ======  =======  ===============  ==============
+X4 lead                  ss_cold  tt       ss_hot  ff_cold  ff, bcs, 70 C,   ff, wcs, 70 C,
+                         code 5   code 12  code 2  code 26  1.14 V, code 20  1.26 V, code 4
+=======================  =======  =======  ======  =======  ===============  ==============
+rppd, 15.2 ohm           0.312    0.238    0.272   0.212    0.246            0.309
+rppd, 23.5 ohm           0.320    0.246    0.278   0.219    0.233            0.316
+rppd, 31.7 ohm, present  0.328    0.253    0.285   0.227    0.221            0.323
+rppd, 44.1 ohm           0.340    0.265    0.295   0.239    0.208            0.335
+rppd, 56.4 ohm           0.351    0.276    0.306   0.251    0.204
+rsil, 63.9 ohm           0.354    0.282    0.321   0.248    0.206
+=======================  =======  =======  ======  =======  ===============  ==============
+
+The rppd leads are 6.3 um wide and 0.1, 0.3, 0.5, 0.8 and 1.1 um long, and the rsil lead is the one of the failure note on the passband ripple at hot crossings with low R and C (1 by 8 um).
+Less lead lowers the ripple at ss_cold by about 0.001 dB per ohm, but 15.2 ohm still leaves 0.312 dB, and a straight line through the scan gives 0.297 dB without any lead.
+The edge at code 5 and ss_cold moves from 2.5806 MHz at 15.2 ohm to 2.5214 MHz with the rsil lead.
+No X4 lead holds ss_cold with margin, so the design keeps its lead and the whole-circuit calibration was not run.
 
 3 Where the ripple comes from
 -----------------------------
@@ -97,4 +119,27 @@ A channel pitch of 1.0 or 1.5 um gave 0.318 and 0.323 dB.
 
 The ripple and the tuning span at ss_cold stay on the open list.
 The ripple needs the drawn unit's inner wiring either cut well below the channel reordering or allowed for in the units and phase leads of the whole ladder.
-The span bench at ss_cold also fails at every code, from the master's floating nodes (failure note on the span bench at ss_cold and the idle master).
+The span bench at ss_cold now solves by Newton (failure note on the span bench at ss_cold and the idle master) and gives 1.4827 against the 1.667 row, with 2.3451 MHz at code 0 and 1.5817 MHz at code 31.
+At code 0 the gain falls 0.39 dB below its 100 kHz value near 2.55 MHz, so the edge line is crossed at 2.35 MHz instead of near 2.95 MHz.
+
+5 Crossed corners
+-----------------
+
+With the drawn core the ladder AC at the crossed corners was run at the calibrated code or its neighbours, and the span bench at each, all at 1.14 V unless noted.
+The table gives the figures.
+
+==================================  ==========  ==============  =========
+Corner                              codes       ripple, dB      span
+==================================  ==========  ==============  =========
+ff MOS, low R and C, 70 C           19, 20, 21  0.219 to 0.228  1.8055
+tt MOS, low R and C, 70 C           18, 19      0.206 to 0.208  1.8205
+sf MOS, -10 C                       12, 13      0.275 to 0.284  1.7917
+fs MOS, -10 C                       13, 14      0.272 to 0.279  1.4592
+ff MOS, high R and C, 70 C, 1.26 V  4, 5        0.310 to 0.323  1.4747
+ss MOS, low R and C, -10 C          21, 22, 23  no figure       no figure
+==================================  ==========  ==============  =========
+
+The ff MOS crossing with low R and C, 0.455 dB with the schematic core, holds with the drawn core, whose inner wiring adds the loss that it lacked.
+The ff MOS crossing with high R and C and 1.26 V misses the 0.3 dB row, as ss_cold does, and it gave 0.240 dB on the schematic with the rsil lead.
+At fs MOS and at ff MOS with high R and C the code-0 gain crosses the edge line early (2.7832 and 2.2940 MHz), as at ss_cold, so their span misses 1.667.
+At ss MOS with low R and C the open bit nodes sit at 0.57 V after the settling, and Newton finds no operating point from it, nor with the bit nodes and the floating wiring nets left free.

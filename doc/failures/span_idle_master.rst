@@ -19,4 +19,25 @@ every other core node, to the transient operating point            fails
 =================================================================  ==================
 
 Neither a 1 Tohm shunt on every node, nor a larger gmin, nor 1000 iterations helped.
-The row needs defined levels on the master units' inner nodes while the master is off, and until then the tuning span at ss_cold has no figure.
+
+Left without nodesets, the master's inner nodes let Newton converge at once at ss_cold, but at tt the same deck at code 0 went through gmin and source stepping to the transient operating point.
+The span bench therefore tries Newton alone from the whole settled state first, and where that fails it leaves out the nodesets of the master's units and CMFBs and allows gmin and source stepping, never the transient operating point.
+The table gives the span bench before and after the change.
+
+========  ============================  ============================
+Corner    before                        after
+========  ============================  ============================
+tt        1.8188 (3.3584, 1.8465 MHz)   1.8188 (3.3584, 1.8465 MHz)
+ss_hot    1.8375 (2.7157, 1.4779 MHz)   1.8375 (2.7157, 1.4779 MHz)
+ff_cold   1.7876 (4.1656, 2.3303 MHz)   1.7876 (4.1656, 2.3303 MHz)
+ss_cold   no figure                     1.4827 (2.3451, 1.5817 MHz)
+========  ============================  ============================
+
+At tt, ss_hot and ff_cold the first try converges, so nothing there moves.
+At ss_cold the second try converges by Newton alone at codes 0 and 31, in 26 s for the whole bench.
+The span at ss_cold misses the 1.667 row, because the ladder's gain at code 0 falls 0.39 dB below its 100 kHz value near 2.55 MHz and crosses the edge line early (failure note on the ripple and span at ss_cold with the drawn core).
+At ss MOS with low R and C, -10 C and 1.14 V, a crossed corner, neither try converges at code 0, since the open bit nodes also sit far from their level after the settling.
+
+In the design the idle master would get defined levels from NMOS switches on osc_enb that pull each master unit's tail and booster outputs to vss.
+The pair, its sources and drains then sit at vss with the cascodes off, and the PMOS load nets would still need the same check.
+It changes the drawn core and was neither drawn nor simulated.
