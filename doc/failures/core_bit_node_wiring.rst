@@ -136,10 +136,11 @@ tt MOS, low R and C, 70 C           18, 19      0.206 to 0.208  1.8205
 sf MOS, -10 C                       12, 13      0.275 to 0.284  1.7917
 fs MOS, -10 C                       13, 14      0.272 to 0.279  1.4592
 ff MOS, high R and C, 70 C, 1.26 V  4, 5        0.310 to 0.323  1.4747
-ss MOS, low R and C, -10 C          21, 22, 23  no figure       no figure
+ss MOS, low R and C, -10 C          22          0.229           no figure
 ==================================  ==========  ==============  =========
 
 The ff MOS crossing with low R and C, 0.455 dB with the schematic core, holds with the drawn core, whose inner wiring adds the loss that it lacked.
 The ff MOS crossing with high R and C and 1.26 V misses the 0.3 dB row, as ss_cold does, and it gave 0.240 dB on the schematic with the rsil lead.
 At fs MOS and at ff MOS with high R and C the code-0 gain crosses the edge line early (2.7832 and 2.2940 MHz), as at ss_cold, so their span misses 1.667.
-At ss MOS with low R and C the open bit nodes sit at 0.57 V after the settling, and Newton finds no operating point from it, nor with the bit nodes and the floating wiring nets left free.
+At ss MOS with low R and C the open bit nodes sit at 0.57 V after the settling, where their level is 0 V.
+Only code 22 of codes 21 to 23 reached an operating point there, by gmin stepping, and the span bench finds none at code 0, nor with the bit nodes and the floating wiring nets also left free.

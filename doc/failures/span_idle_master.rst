@@ -20,7 +20,7 @@ every other core node, to the transient operating point            fails
 
 Neither a 1 Tohm shunt on every node, nor a larger gmin, nor 1000 iterations helped.
 
-Left without nodesets, the master's inner nodes let Newton converge at once at ss_cold, but at tt the same deck at code 0 went through gmin and source stepping to the transient operating point.
+Left without nodesets, the master's inner nodes let Newton converge at once at ss_cold, but at tt and code 0 the same change sent it through gmin and source stepping to the transient operating point.
 The span bench therefore tries Newton alone from the whole settled state first, and where that fails it leaves out the nodesets of the master's units and CMFBs and allows gmin and source stepping, never the transient operating point.
 The table gives the span bench before and after the change.
 
