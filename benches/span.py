@@ -15,7 +15,7 @@ IDLE_MASTER = re.compile(r"xcore[._](xg[abd]|xcm[ab])[._]")
 
 
 def settle(header, netlist, folder, vdd, code):
-    """Node voltages at the end of a power-up transient, as nodesets."""
+    """Node voltages at the end of a power-up transient, as node and level pairs."""
     analysis = f"""
 vsp srcp icm 0
 vsn srcn icm 0
