@@ -2,71 +2,17 @@
 # span.py
 # Tuning span of the ladder, and its largest switches
 # ============================================================================
-import re
-
 import measure
 import spicedeck as sd
 import system
 
 CODES = (0, 31)
-SETTLE_US = 20
-# inner nodes of the master's units and CMFBs, drawn or schematic
-IDLE_MASTER = re.compile(r"xcore[._](xg[abd]|xcm[ab])[._]")
-
-
-def settle(header, netlist, folder, vdd, code):
-    """Node voltages at the end of a power-up transient, as node and level pairs."""
-    analysis = f"""
-vsp srcp icm 0
-vsn srcn icm 0
-.control
-set num_threads=1
-stop when time > {SETTLE_US - 0.1}u
-tran 20n {SETTLE_US}u 0 100n uic
-wrnodev settled.ic
-.endc
-"""
-    enable = f"ven en 0 pwl(0 0 1u 0 1.01u {vdd})"
-    sd.run(folder, f"settle{code}", system.filter_deck(header, netlist, vdd, code, analysis, enable))
-    text = (folder / "settled.ic").read_text()
-    nodesets = re.findall(r"(?m)^\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", text)
-    if len(nodesets) < 100:
-        raise sd.SimulationError(f"the settled state of code {code} holds only {len(nodesets)} nodes")
-    (folder / "settled.ic").unlink()
-    return nodesets
 
 
 def response(header, netlist, folder, vdd, code):
-    """Ladder edge in AC, the operating point solved from the settled state without the transient fallback."""
-    settled = settle(header, netlist, folder, vdd, code)
-    name = f"response{code}"
-    # Try Newton alone first, so that a miss costs seconds.
-    # Then free the idle master's inner nodes and allow gmin and source stepping, because
-    # only leakage holds those nodes and at ss_cold 20 us leaves them up to 0.1 V off.
-    free = [(node, level) for node, level in settled if not IDLE_MASTER.search(node)]
-    for nodesets, stepping in ((settled, "0 0"), (free, "1 1")):
-        analysis = "\n".join(f".nodeset {node}={level}" for node, level in nodesets) + f"""
-vsp srcp icm dc 0 ac 0.5
-vsn srcn icm dc 0 ac -0.5
-.ac dec 200 50k 20meg
-.control
-set num_threads=1
-set wr_singlescale
-* Newton, gmin and source stepping as told, no transient operating point
-optran 1 {stepping} 0 1u 0
-run
-wrdata {name}.txt vdb(outp, outn)
-.endc
-"""
-        try:
-            sd.run(folder, name, system.filter_deck(header, netlist, vdd, code, analysis))
-        except sd.SimulationError:
-            if "operating point could not be simulated" not in (folder / f"{name}.log").read_text(errors="replace"):
-                raise
-            continue
-        data = measure.read_table(folder / f"{name}.txt", 2)
-        return measure.edge(data[:, 0], data[:, 1])
-    raise sd.SimulationError(f"no operating point at code {code} from the settled state without the transient fallback")
+    """Ladder edge in AC from an operating point solved without the transient fallback."""
+    freq, gain, _ = system.response(header, netlist, folder, vdd, code, name=f"response{code}", per_decade=200, fallback=False)
+    return measure.edge(freq, gain)
 
 
 def switches(header, netlist, folder, vdd):

@@ -2,6 +2,9 @@
 # system.py
 # Whole-circuit calibration, then AC and distortion at its code
 # ============================================================================
+import re
+import sys
+
 import measure
 import spicedeck as sd
 
@@ -11,6 +14,9 @@ CAL_STEPS_NS = (10, 9, 11)
 START_US = 1.0
 IDLE_US = 1.5
 FILTER_CELLS = ("ladder",)
+SETTLE_US = 20
+# inner nodes of the master's units and CMFBs, drawn or schematic
+IDLE_MASTER = re.compile(r"xcore[._](xg[abd]|xcm[ab])[._]")
 
 
 def sources(vdd):
@@ -111,39 +117,94 @@ xladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an vbn vbn_m vcn vcp vcm vdd 
 """
 
 
-def response(header, netlist, folder, vdd, code, name="response", per_decade=400, nodesets=""):
+def settle(header, netlist, folder, vdd, code):
+    """Node voltages at the end of a power-up transient, as node and level pairs."""
+    analysis = f"""
+vsp srcp icm 0
+vsn srcn icm 0
+.control
+set num_threads=1
+stop when time > {SETTLE_US - 0.1}u
+tran 20n {SETTLE_US}u 0 100n uic
+wrnodev settled.ic
+.endc
+"""
+    enable = f"ven en 0 pwl(0 0 1u 0 1.01u {vdd})"
+    sd.run(folder, f"settle{code}", filter_deck(header, netlist, vdd, code, analysis, enable))
+    text = (folder / "settled.ic").read_text()
+    nodesets = re.findall(r"(?m)^\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", text)
+    if len(nodesets) < 100:
+        raise sd.SimulationError(f"the settled state of code {code} holds only {len(nodesets)} nodes")
+    (folder / "settled.ic").unlink()
+    return nodesets
+
+
+def solved(header, netlist, folder, vdd, code, name, analysis, control, settled=None, fallback=True):
+    """One run at a fixed code from an operating point that Newton solves from the settled state.
+
+    The ladder's operating point does not converge from power-up, and ngspice's
+    transient fallback leaves open bit nodes charged, so Newton from the settled
+    state comes first. Where it fails the fallback is taken if allowed, and said so.
+    """
+    settled = settled or settle(header, netlist, folder, vdd, code)
+    tries = [(settled, "0 0")]
+    if not fallback:
+        # Only leakage holds the idle master's inner nodes, and at ss_cold 20 us leaves
+        # them up to 0.1 V off: free them and allow gmin and source stepping.
+        tries.append(([(node, level) for node, level in settled if not IDLE_MASTER.search(node)], "1 1"))
+    for nodesets, stepping in tries:
+        deck = "\n".join(f".nodeset {node}={level}" for node, level in nodesets) + f"""
+{analysis}
+.control
+set num_threads=1
+* Newton, gmin and source stepping as told, no transient operating point
+optran 1 {stepping} 0 1u 0
+{control}
+.endc
+"""
+        try:
+            return sd.run(folder, name, filter_deck(header, netlist, vdd, code, deck))
+        except sd.SimulationError:
+            if "operating point could not be simulated" not in (folder / f"{name}.log").read_text(errors="replace"):
+                raise
+    if not fallback:
+        raise sd.SimulationError(f"no operating point at code {code} from the settled state without the transient fallback")
+    print(f"{name}: no Newton operating point at code {code}, the transient fallback is taken", file=sys.stderr)
+    deck = f"""
+{analysis}
+.control
+set num_threads=1
+{control}
+.endc
+"""
+    return sd.run(folder, name, filter_deck(header, netlist, vdd, code, deck))
+
+
+def response(header, netlist, folder, vdd, code, name="response", per_decade=400, settled=None, fallback=True):
     """Differential gain in AC at a fixed code, and the log of its run."""
     analysis = f"""
 vsp srcp icm dc 0 ac 0.5
 vsn srcn icm dc 0 ac -0.5
-{nodesets}
 .ac dec {per_decade} 50k 20meg
-.control
-set num_threads=1
-set wr_singlescale
-run
-wrdata {name}.txt vdb(outp, outn)
-.endc
 """
-    text = sd.run(folder, name, filter_deck(header, netlist, vdd, code, analysis))
+    control = f"""set wr_singlescale
+run
+wrdata {name}.txt vdb(outp, outn)"""
+    text = solved(header, netlist, folder, vdd, code, name, analysis, control, settled, fallback)
     data = measure.read_table(folder / f"{name}.txt", 2)
     return data[:, 0], data[:, 1], text
 
 
-def distortion(header, netlist, folder, vdd, code):
+def distortion(header, netlist, folder, vdd, code, settled=None):
     analysis = """
 vsp srcp icm sin(0 0.05 1meg)
 vsn srcn icm sin(0 -0.05 1meg)
 .save v(outp) v(outn)
-.tran 2n 10u 0 2n
-.control
-set num_threads=1
-set wr_singlescale
-run
-wrdata tone.txt v(outp)-v(outn)
-.endc
 """
-    sd.run(folder, "tone", filter_deck(header, netlist, vdd, code, analysis))
+    control = """set wr_singlescale
+tran 2n 10u 0 2n
+wrdata tone.txt v(outp)-v(outn)"""
+    solved(header, netlist, folder, vdd, code, "tone", analysis, control, settled)
     data = measure.read_table(folder / "tone.txt", 2)
     return measure.harmonic_dbc(data[:, 0], data[:, 1], 1e6, 4)
 
@@ -159,14 +220,15 @@ def bench():
     yield f"done = {int(done)}"
     yield f"cal_us = {sd.value(text, 'cal') * 1e6:.3f}" if done else "cal_us = nan"
     yield f"idd_ma = {-sd.value(text, 'idd_a') * 1e3:.4f}"
-    freq, gain, _ = response(header, netlist, folder, vdd, code)
+    settled = settle(header, netlist, folder, vdd, code)
+    freq, gain, _ = response(header, netlist, folder, vdd, code, settled=settled)
     edge = measure.edge(freq, gain)
     yield f"edge_mhz = {edge / 1e6:.4f}"
     yield f"edge_error_pct = {measure.edge_error_pct(edge):.2f}"
     yield f"atten_5mhz_db = {measure.attenuation(freq, gain, 5e6):.2f}"
     yield f"ripple_db = {measure.ripple(freq, gain, edge):.3f}"
     yield f"gain_db = {measure.gain_at(freq, gain, 100e3):.3f}"
-    yield f"hd3_dbc = {distortion(header, netlist, folder, vdd, code):.2f}"
+    yield f"hd3_dbc = {distortion(header, netlist, folder, vdd, code, settled):.2f}"
 
 
 if __name__ == "__main__":

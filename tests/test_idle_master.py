@@ -1,6 +1,6 @@
 # ============================================================================
-# test_span.py
-# Idle master nodes that the span bench may free
+# test_idle_master.py
+# Idle master nodes that the benches may free
 # ============================================================================
 import sys
 from pathlib import Path
@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import span  # noqa: E402
+import system  # noqa: E402
 
 
 @pytest.mark.parametrize("node", [
@@ -19,7 +19,7 @@ import span  # noqa: E402
     "v(xladder.xcore.xcmb.xrd.dt)",
 ])
 def test_master_unit_nodes_are_freed(node):
-    assert span.IDLE_MASTER.search(node)
+    assert system.IDLE_MASTER.search(node)
 
 
 @pytest.mark.parametrize("node", [
@@ -33,4 +33,4 @@ def test_master_unit_nodes_are_freed(node):
     "v(xladder.xc3.x3p)",
 ])
 def test_other_nodes_keep_their_nodesets(node):
-    assert not span.IDLE_MASTER.search(node)
+    assert not system.IDLE_MASTER.search(node)
