@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout sim-netlist layout-picture flow test calibrate signoff clean
+.PHONY: all cosim layout sim-netlist layout-picture plots flow test calibrate signoff clean
 
 all: cosim sim-netlist
 
@@ -23,6 +23,10 @@ sim-netlist: layout
 	signoff extract signoff/core.toml core -D sim= --to build/magic
 	mkdir -p build/extracted
 	python3 scripts/merge_fingers.py build/magic/core.spice build/extracted/core_sim.spice
+
+# datasheet curves from the last sign-off run and the model records, committed
+plots:
+	python3 scripts/plots.py build/signoff/faithcutoff
 
 # picture of the core for the documentation, committed
 layout-picture:
