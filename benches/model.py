@@ -12,6 +12,7 @@ import numpy as np
 import master
 import measure
 import spicedeck as sd
+import system
 
 CODES = range(32)
 MASTER_CODES = (0, 14, 31)
@@ -196,22 +197,224 @@ set num_threads=1
     omega = 2 * math.pi * ARRAY_HZ
     result = {}
     for index, name in enumerate(sizes):
-        caps = table[:, index, 1] / omega
         # one side of a series array couples the p nodes, half of it differentially
-        series = name != "master" and NODES[name][1] == "series"
-        result[name] = list(caps / 2 if series else caps)
+        share = 0.5 if name != "master" and NODES[name][1] == "series" else 1.0
+        result[name] = list(share * table[:, index, 1] / omega)
+        result[f"loss_{name}"] = list(share * table[:, index, 0])
     for index, name in enumerate(leads):
         result[f"lead_{name}"] = 2 / table[0, len(sizes) + index, 0]
     return result
 
 
+# ---------------------------------------------------------------- unit
+def unit_run(header, netlist, folder, vdd):
+    """G and excess phase with the output shorted, output admittance with the input at vcm, transfer curve.
+
+    Each unit drives a CMFB amplifier of its own, as on every ladder node.
+    """
+    body = f"""
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vosc osc 0 0
+iib ibias 0 10u
+rib ibias 0 10meg
+xb ibias en osc vbn vbn_m vcn vcp vcm vdd 0 bias
+* transconductance, 2 kohm source, output shorted differentially
+vid id 0 dc 0 ac 1
+eip sp vcm id 0 0.5
+ein sn vcm id 0 -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+xg inp inn outp outn fb vbn vcn vcp vdd 0 gm
+xcm outp outn vcm fb vbn vdd 0 cmfb
+vsh outp outn 0
+* output admittance, input at vcm, output driven differentially
+rip vcm iop 1k
+rin vcm ion 1k
+xgo iop ion oop oon fbo vbn vcn vcp vdd 0 gm
+xcmo oop oon vcm fbo vbn vdd 0 cmfb
+vdrive oop oon dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+dc vid -{UNIT_SWEEP_V} {UNIT_SWEEP_V} {UNIT_SWEEP_V / 40}
+wrdata unit_curve.txt i(vsh)
+ac lin 1 {EDGE_HZ} {EDGE_HZ}
+let y21 = i(vsh) / (v(inp) - v(inn))
+let y22 = -i(vdrive)
+let y11 = (v(sp) - v(inp)) / 1k / (v(inp) - v(inn))
+print real(y21) imag(y21) real(y22) imag(y22) real(y11) imag(y11)
+.endc
+"""
+    text = sd.run(folder, "unit", body)
+    curve = measure.read_table(folder / "unit_curve.txt", 2)
+    y21 = complex(sd.value(text, "real(y21)"), sd.value(text, "imag(y21)"))
+    y22 = complex(sd.value(text, "real(y22)"), sd.value(text, "imag(y22)"))
+    parameters = unit_parameters(curve[:, 0], curve[:, 1], y21, y22.real, y22.imag / (2 * math.pi * EDGE_HZ))
+    parameters["unit_cin_f"] = sd.value(text, "imag(y11)") / (2 * math.pi * EDGE_HZ)
+    return parameters
+
+
+def unit_parameters(volts, amps, y21_edge, g_out, c_out):
+    """Model parameters of a unit from its DC sweep and its admittances at the edge.
+
+    The transfer curve is made odd, as the differential circuit is, and scaled to the
+    transconductance at the edge. The phase lag there becomes a delay.
+    """
+    volts, amps = np.asarray(volts, float), np.asarray(amps, float)
+    if volts.size < 5 or volts.size % 2 == 0 or not np.allclose(volts, -volts[::-1], atol=1e-9):
+        raise measure.MeasureError("the transfer curve needs an odd number of points symmetric about zero")
+    odd = (amps - amps[::-1]) / 2
+    middle = volts.size // 2
+    slope = (odd[middle + 1] - odd[middle - 1]) / (volts[middle + 1] - volts[middle - 1])
+    size = abs(y21_edge)
+    if not (slope > 0 and size > 0):
+        raise measure.MeasureError("the unit's transconductance is not positive")
+    lag = -math.atan2(y21_edge.imag, y21_edge.real)
+    if not -math.pi / 4 < lag < math.pi / 4:
+        raise measure.MeasureError(f"the unit's phase at the edge, {-math.degrees(lag):.1f} deg, is not a small lag or lead")
+    parameters = {"unit_g_s": size, "unit_delay_s": lag / (2 * math.pi * EDGE_HZ), "unit_go_s": g_out,
+                  "unit_cout_f": c_out, "unit_curve_points": float(volts.size),
+                  "unit_curve_step_v": float(volts[1] - volts[0]), "unit_curve_slope_s": slope}
+    parameters.update({f"unit_curve_a_{index}": current * size / slope for index, current in enumerate(odd)})
+    return parameters
+
+
+# ---------------------------------------------------------------- model runs
+SOURCES = ["model_params.sv", "unit_model.sv", "cap_array_model.sv", "ladder_model.sv", "master_model.sv"]
+SOURCE_OHM = 2e3
+STEP_NS = 2
+PULSE_NS = 10
+PULSE_V = 1e-3
+PULSE_STOP_NS = 12000
+TONE_HZ = 1e6
+TONE_V = 0.1
+TONE_STOP_NS = 10000
+SWEEP = np.logspace(math.log10(50e3), math.log10(20e6), 1041)
+
+
+def ladder_parameters(header, netlist, folder, vdd):
+    """Parameters of the ladder model: units, arrays with their parasitic shares, leads and source."""
+    parameters = unit_run(header, netlist, folder, vdd)
+    tables = arrays(header, netlist, folder, vdd)
+    for name in NODES:
+        parameters.update({f"cap_{name}_f_{code}": tables[name][code] for code in CODES})
+        parameters.update({f"loss_{name}_s_{code}": tables[f"loss_{name}"][code] for code in CODES})
+        parameters[f"share_{name}_f"] = NODES[name][2]
+    parameters["lead_l2_ohm"] = tables["lead_l2"]
+    parameters["lead_l4_ohm"] = tables["lead_l4"]
+    parameters["source_ohm"] = SOURCE_OHM
+    return parameters
+
+
+def compile_model(folder, top):
+    """The model and one of its benches, built with Icarus."""
+    program = folder / f"{top}.vvp"
+    files = [str(sd.ROOT / "model" / name) for name in SOURCES + [f"{top}.sv"]] + [str(sd.ROOT / "rtl" / "tune_fsm.sv")]
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top] + files, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise sd.SimulationError(f"iverilog failed on {top}: {built.stderr.strip()}")
+    return program
+
+
+def run_model(program, folder, parameters, name, **plusargs):
+    """One run of a compiled model bench; its samples as time, input and output columns."""
+    out = folder / f"{name}.txt"
+    arguments = [f"+model_params={parameters}", f"+out={out}"] + [f"+{key}={value}" for key, value in plusargs.items()]
+    done = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise sd.SimulationError(f"the model run {name} failed, see {folder / name}.log")
+    data = measure.read_table(out, 3)
+    data[:, 0] *= 1e-9
+    return data
+
+
+def pulse_response(time, drive, output, freq):
+    """Gain in dB of a system from a pulse at its input and the output it gave, by a direct DFT.
+
+    Both records must have decayed by their end, so the DFT is the whole transform.
+    """
+    time, drive, output = (np.asarray(column, float) for column in (time, drive, output))
+    if time.ndim != 1 or time.size < 16 or drive.shape != time.shape or output.shape != time.shape:
+        raise measure.MeasureError("need equal columns of time, drive and output")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
+        raise measure.MeasureError("the record holds a value that is not a number")
+    steps = np.diff(time)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise measure.MeasureError("the record is not uniformly sampled")
+    tail = time.size // 20
+    for name, column in (("drive", drive), ("output", output)):
+        peak = np.max(np.abs(column))
+        if peak == 0 or np.max(np.abs(column[-tail:])) > 1e-4 * peak:
+            raise measure.MeasureError(f"the {name} has not decayed by the end of the record")
+    freq = np.asarray(freq, float)
+    kernel = np.exp(-2j * np.pi * np.outer(freq, time))
+    return 20 * np.log10(np.abs(kernel @ output) / np.abs(kernel @ drive))
+
+
+def model_response(program, folder, parameters, code, name="pulse", step_ns=STEP_NS):
+    data = run_model(program, folder, parameters, name, code=code, stop_ns=PULSE_STOP_NS,
+                     pulse_v=PULSE_V, pulse_ns=PULSE_NS, step_ns=step_ns)
+    return SWEEP, pulse_response(data[:, 0], data[:, 1], data[:, 2], SWEEP)
+
+
+def model_hd3(program, folder, parameters, code):
+    """Third harmonic of the 1 MHz, 100 mV peak differential tone, as the system bench takes it."""
+    data = run_model(program, folder, parameters, "tone", code=code, stop_ns=TONE_STOP_NS,
+                     tone_v_1=TONE_V, tone_hz_1=TONE_HZ, step_ns=STEP_NS)
+    return measure.harmonic_dbc(data[:, 0], data[:, 2], TONE_HZ, 4)
+
+
+def search(folder, parameters):
+    """The code that the tuning logic finds on the master model, and whether it finished."""
+    program = compile_model(folder, "search_bench")
+    done = subprocess.run(["vvp", "-n", str(program), f"+model_params={parameters}"], capture_output=True, text=True)
+    (folder / "search.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise sd.SimulationError(f"the search on the master model failed, see {folder / 'search.log'}")
+    return int(sd.value(done.stdout, "code")), int(sd.value(done.stdout, "done")), sd.value(done.stdout, "cal_us")
+
+
+def model_parameters(header, netlist, folder, vdd):
+    """Every block run of the model at this corner, written to one parameter file."""
+    parameters = master_parameters(header, netlist, folder, vdd)
+    parameters.update(ladder_parameters(header, netlist, folder, vdd))
+    path = folder / "model_params.txt"
+    write_parameters(path, parameters)
+    return parameters, path
+
+
 def bench():
     header, netlist, folder, vdd, corner = sd.environment()
-    parameters = master_parameters(header, netlist, folder, vdd, folder / "master.txt")
+    parameters, path = model_parameters(header, netlist, folder, vdd)
     for code in MASTER_CODES:
         yield f"master_mhz_{code} = {parameters[f'master_freq_hz_{code}'] / 1e6:.4f}"
         yield f"master_mv_{code} = {parameters[f'master_amp_v_{code}'] * 1e3:.2f}"
     yield f"master_start_us = {parameters['master_start_s'] * 1e6:.3f}"
+    yield f"unit_g_us = {parameters['unit_g_s'] * 1e6:.3f}"
+    yield f"unit_gain_db = {20 * math.log10(parameters['unit_g_s'] / parameters['unit_go_s']):.2f}"
+    yield f"unit_phase_deg = {-360 * EDGE_HZ * parameters['unit_delay_s']:.3f}"
+
+    code, done, cal_us = search(folder, path)
+    yield f"code = {code}"
+    yield f"done = {done}"
+    yield f"cal_us = {cal_us:.2f}"
+
+    freq, gain, _ = system.response(header, netlist, folder, vdd, code)
+    edge = measure.edge(freq, gain)
+    yield f"transistor_edge_mhz = {edge / 1e6:.4f}"
+    yield f"transistor_ripple_db = {measure.ripple(freq, gain, edge):.3f}"
+
+    program = compile_model(folder, "ladder_bench")
+    model_freq, model_gain = model_response(program, folder, path, code)
+    model_edge = measure.edge(model_freq, model_gain)
+    yield f"model_edge_mhz = {model_edge / 1e6:.4f}"
+    yield f"model_ripple_db = {measure.ripple(model_freq, model_gain, model_edge):.3f}"
+    yield f"edge_error_pct = {100 * (model_edge / edge - 1):.2f}"
+    yield f"hd3_dbc = {model_hd3(program, folder, path, code):.2f}"
 
 
 if __name__ == "__main__":
