@@ -29,6 +29,7 @@ UNIT_SWEEP_V = 0.3
 # each fixed MIM and added back here as the design estimates it.
 G_DESIGN = 50e-6
 EDGE_HZ = 2.55e6
+PROTOTYPE_RIPPLE_DB = 0.2
 # elements of the 0.2 dB design from scripts/prototype.py, edge at 1 rad/s
 PROTOTYPE = {"C1": 1.0399, "L2": 0.9721, "C2": 0.4045, "C3": 1.8287, "L4": 1.2041, "C4": 0.1441, "C5": 1.2241}
 MASTER_CNOM = 3.98e-12
@@ -144,6 +145,32 @@ def master_parameters(header, netlist, folder, vdd, path=None):
     return parameters
 
 
+# ---------------------------------------------------------------- AC points
+def ac_points(vdd, analyses):
+    """Control lines that run one AC point per entry and keep the admittances in two vectors.
+
+    Each entry is (alter lines, source). The admittances are printed once at the end,
+    so the simulator's notes cannot break into them.
+    """
+    lines = [f"let yre = vector({len(analyses)})", f"let yim = vector({len(analyses)})"]
+    for index, (alters, source) in enumerate(analyses):
+        lines += alters
+        lines += [f"ac lin 1 {ARRAY_HZ} {ARRAY_HZ}", f"let yre[{index}] = real(-i({source}))",
+                  f"let yim[{index}] = imag(-i({source}))"]
+    return "\n".join(lines + ["print yre yim"])
+
+
+def ac_table(text, count):
+    rows = re.findall(r"(?m)^\s*(\d+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", text)
+    if [int(row[0]) for row in rows] != list(range(count)):
+        raise sd.SimulationError(f"the run printed {len(rows)} admittances, wanted {count}")
+    return np.array([complex(float(row[1]), float(row[2])) for row in rows])
+
+
+def code_alters(vdd, code):
+    return [f"alter vb{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(5)]
+
+
 # ---------------------------------------------------------------- arrays
 def array_lines(name, nominal_f):
     p, n, lines = f"{name}p", f"{name}n", "b4 b3 b2 b1 b0"
@@ -158,16 +185,6 @@ def array_lines(name, nominal_f):
             line = SERIES.format(name=name, p=p, n=n, bits=lines, cu=0.02 * nominal_f,
                                  cf=0.72 * nominal_f - parasitic)
     return f"{line}\nv{p} {p} 0 dc {{vcm}} ac 0.5\nv{n} {n} 0 dc {{vcm}} ac -0.5"
-
-
-def code_steps(vdd, sources):
-    """One AC point a code, the code lines altered in between."""
-    steps = []
-    for code in CODES:
-        steps += [f"alter vb{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(5)]
-        steps.append(f"ac lin 1 {ARRAY_HZ} {ARRAY_HZ}")
-        steps += [f"let y = -i({source})\nprint real(y) imag(y)" for source in sources]
-    return "\n".join(steps)
 
 
 def arrays(header, netlist, folder, vdd, oscillator=False):
@@ -186,24 +203,67 @@ def arrays(header, netlist, folder, vdd, oscillator=False):
 {chr(10).join(f"xr{name} r{name} 0 0 rppd {geometry} b=0{chr(10)}vr{name} r{name} 0 dc 0 ac 1" for name, geometry in leads.items())}
 .control
 set num_threads=1
-{code_steps(vdd, sources)}
+{ac_points(vdd, [(code_alters(vdd, code) if first else [], source) for code in CODES for first, source in zip([True] + [False] * len(sources), sources)])}
 .endc
 """
     text = sd.run(folder, "arrays_master" if oscillator else "arrays", body)
-    admittances = re.findall(r"(?m)^real\(y\) = (\S+)\s+imag\(y\) = (\S+)\s*$", text)
-    if len(admittances) != 32 * len(sources):
-        raise sd.SimulationError(f"the array run printed {len(admittances)} admittances, wanted {32 * len(sources)}")
-    table = np.array(admittances, float).reshape(32, len(sources), 2)
+    table = ac_table(text, 32 * len(sources)).reshape(32, len(sources))
     omega = 2 * math.pi * ARRAY_HZ
     result = {}
     for index, name in enumerate(sizes):
         # one side of a series array couples the p nodes, half of it differentially
         share = 0.5 if name != "master" and NODES[name][1] == "series" else 1.0
-        result[name] = list(share * table[:, index, 1] / omega)
-        result[f"loss_{name}"] = list(share * table[:, index, 0])
+        result[name] = list(share * table[:, index].imag / omega)
+        result[f"loss_{name}"] = list(share * table[:, index].real)
     for index, name in enumerate(leads):
-        result[f"lead_{name}"] = 2 / table[0, len(sizes) + index, 0]
+        result[f"lead_{name}"] = 2 / table[0, len(sizes) + index].real
     return result
+
+
+# ---------------------------------------------------------------- core nodes
+CORE_PORTS = ("v1", "x2", "v3")
+
+
+def core_nodes(header, netlist, folder, vdd, codes, powered):
+    """Differential admittance of the core's V1, X2 and V3 ports per code, each driven alone, the others held.
+
+    This takes the drawn arrays with their extracted wiring, the core's units and its CMFB
+    amplifiers into the ladder nodes. With powered false the supply is off, which leaves
+    the arrays and their switches as they are and costs one easy operating point a code.
+    """
+    supply = vdd if powered else 0
+    analyses = []
+    for code in codes:
+        for index, port in enumerate(CORE_PORTS):
+            drives = [f"alter v{other}{side} ac={(0.5 if side == 'p' else -0.5) if other == port else 0}"
+                      for other in CORE_PORTS for side in "pn"]
+            analyses.append(((code_alters(vdd, code) if index == 0 else []) + drives, f"v{port}p"))
+    body = f"""
+.include {header}
+.include {netlist}
+vdd vdd 0 {supply}
+vss vss 0 0
+iref ibias vss {10e-6 if powered else 0}
+rref ibias vss 10meg
+ven en 0 {supply}
+vosc osc_en 0 0
+xbias ibias en osc_en vbn vbn_m vcn vcp vcm_bias vdd vss bias
+{"rvcm vcm_bias vcm 1" if powered else f"vvcm vcm 0 {vdd / 2}"}
+{chr(10).join(f"vb{bit} b{bit} 0 0" for bit in range(5))}
+{chr(10).join(f"v{port}{side} {port}{side} vcm dc 0 ac 0" for port in CORE_PORTS for side in "pn")}
+xcm3 v3p v3n vcm vcmfb3 vbn vdd vss cmfb
+{master.core_line()}
+.control
+set num_threads=1
+{ac_points(vdd, analyses)}
+.endc
+"""
+    name = "core_nodes" if powered else "core_nodes_off"
+    text = sd.run(folder, name, body)
+    if "Transient op" in text:
+        raise sd.SimulationError(f"the operating point of {name} needed the transient fallback")
+    table = ac_table(text, len(codes) * len(CORE_PORTS)).reshape(len(codes), len(CORE_PORTS))
+    return {port: table[:, index] for index, port in enumerate(CORE_PORTS)}
 
 
 # ---------------------------------------------------------------- unit
@@ -285,6 +345,7 @@ def unit_parameters(volts, amps, y21_edge, g_out, c_out):
 # ---------------------------------------------------------------- model runs
 SOURCES = ["model_params.sv", "unit_model.sv", "cap_array_model.sv", "ladder_model.sv", "master_model.sv"]
 SOURCE_OHM = 2e3
+V1_WIRING_F = 7.5e-15
 STEP_NS = 2
 PULSE_NS = 10
 PULSE_V = 1e-3
@@ -387,6 +448,23 @@ def model_parameters(header, netlist, folder, vdd):
     return parameters, path
 
 
+def drawn_nodes(parameters, core, code):
+    """C1 and C_L2 as the drawn core holds them at the code, following the schematic arrays' steps elsewhere.
+
+    The core's V1 port holds the array, the core's units and CMFB amplifier and the extracted
+    wiring. Outside the core V1 carries the input unit's output, both sides of its
+    termination and the ladder's wiring estimate. X2 lies wholly inside the core.
+    """
+    omega = 2 * math.pi * ARRAY_HZ
+    outside = {"c1": 2 * parameters["unit_cout_f"] + parameters["unit_cin_f"] + V1_WIRING_F, "l2": 0.0}
+    drawn = dict(parameters)
+    for name, port in (("c1", "v1"), ("l2", "x2")):
+        offset = core[port].imag / omega - parameters[f"cap_{name}_f_{code}"]
+        drawn.update({f"cap_{name}_f_{k}": parameters[f"cap_{name}_f_{k}"] + offset for k in CODES})
+        drawn[f"share_{name}_f"] = outside[name]
+    return drawn
+
+
 def bench():
     header, netlist, folder, vdd, corner = sd.environment()
     parameters, path = model_parameters(header, netlist, folder, vdd)
@@ -402,6 +480,12 @@ def bench():
     yield f"code = {code}"
     yield f"done = {done}"
     yield f"cal_us = {cal_us:.2f}"
+
+    core = core_nodes(header, netlist, folder, vdd, [code], True)
+    parameters = drawn_nodes(parameters, {port: values[0] for port, values in core.items()}, code)
+    path = folder / "model_params_drawn.txt"
+    write_parameters(path, parameters)
+    yield f"drawn_c1_pf = {(parameters[f'cap_c1_f_{code}'] + parameters['share_c1_f']) * 1e12:.4f}"
 
     freq, gain, _ = system.response(header, netlist, folder, vdd, code)
     edge = measure.edge(freq, gain)
