@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout sim-netlist layout-picture test calibrate signoff clean
+.PHONY: all cosim layout sim-netlist layout-picture test calibrate signoff clean model-runs records
 
 all: cosim sim-netlist
 
@@ -38,6 +38,20 @@ calibrate: cosim sim-netlist
 
 signoff: cosim sim-netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ---------------------------------------------------------------- model records
+# The model bench at each corner writes the parameter files, then the records
+# run on the model alone and are committed under doc/records.
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold
+
+model-runs: cosim sim-netlist
+	@for corner in $(RECORD_CORNERS); do \
+	    signoff sim signoff/faithcutoff.toml model --corner $$corner --out build/records/$$corner \
+	        || echo "model bench at $$corner did not pass, see build/records/$$corner"; \
+	done
+
+records: model-runs
+	python3 scripts/model_records.py build/records doc/records
 
 clean:
 	rm -rf build

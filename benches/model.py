@@ -2,6 +2,7 @@
 # model.py
 # Block runs for the real-number model, then its edge
 # ============================================================================
+import cmath
 import math
 import re
 import subprocess
@@ -146,17 +147,20 @@ def master_parameters(header, netlist, folder, vdd, path=None):
 
 
 # ---------------------------------------------------------------- AC points
-def ac_points(vdd, analyses):
+def ac_points(analyses):
     """Control lines that run one AC point per entry and keep the admittances in two vectors.
 
-    Each entry is (alter lines, source). The admittances are printed once at the end,
-    so the simulator's notes cannot break into them.
+    Each entry is (alter lines, sources), and every source's admittance is kept. They are
+    printed once at the end, so the simulator's notes cannot break into them.
     """
-    lines = [f"let yre = vector({len(analyses)})", f"let yim = vector({len(analyses)})"]
-    for index, (alters, source) in enumerate(analyses):
-        lines += alters
-        lines += [f"ac lin 1 {ARRAY_HZ} {ARRAY_HZ}", f"let yre[{index}] = real(-i({source}))",
-                  f"let yim[{index}] = imag(-i({source}))"]
+    count = sum(len(sources) for _, sources in analyses)
+    lines = [f"let yre = vector({count})", f"let yim = vector({count})"]
+    index = 0
+    for alters, sources in analyses:
+        lines += alters + [f"ac lin 1 {ARRAY_HZ} {ARRAY_HZ}"]
+        for source in sources:
+            lines += [f"let yre[{index}] = real(-i({source}))", f"let yim[{index}] = imag(-i({source}))"]
+            index += 1
     return "\n".join(lines + ["print yre yim"])
 
 
@@ -203,7 +207,7 @@ def arrays(header, netlist, folder, vdd, oscillator=False):
 {chr(10).join(f"xr{name} r{name} 0 0 rppd {geometry} b=0{chr(10)}vr{name} r{name} 0 dc 0 ac 1" for name, geometry in leads.items())}
 .control
 set num_threads=1
-{ac_points(vdd, [(code_alters(vdd, code) if first else [], source) for code in CODES for first, source in zip([True] + [False] * len(sources), sources)])}
+{ac_points([(code_alters(vdd, code), sources) for code in CODES])}
 .endc
 """
     text = sd.run(folder, "arrays_master" if oscillator else "arrays", body)
@@ -222,48 +226,46 @@ set num_threads=1
 
 # ---------------------------------------------------------------- core nodes
 CORE_PORTS = ("v1", "x2", "v3")
+# section units: input port, output port, and the sign of their current into it
+SECTION_UNITS = {"g12": ("v1", "x2", 1), "g32": ("v3", "x2", -1), "g21": ("x2", "v1", -1), "g23": ("x2", "v3", 1)}
 
 
-def core_nodes(header, netlist, folder, vdd, codes, powered):
-    """Differential admittance of the core's V1, X2 and V3 ports per code, each driven alone, the others held.
+def core_nodes(header, netlist, folder, vdd, code):
+    """Admittances between the core's V1, X2 and V3 ports at one code, each port driven alone, the others held.
 
-    This takes the drawn arrays with their extracted wiring, the core's units and its CMFB
-    amplifiers into the ladder nodes. With powered false the supply is off, which leaves
-    the arrays and their switches as they are and costs one easy operating point a code.
+    Entry [a][b] is the current into port b for a volt on port a. The diagonal holds the
+    drawn arrays with their extracted wiring, the core's units and its CMFB amplifiers.
+    The other entries are the section's units as drawn, wiring couplings included.
     """
-    supply = vdd if powered else 0
     analyses = []
-    for code in codes:
-        for index, port in enumerate(CORE_PORTS):
-            drives = [f"alter v{other}{side} ac={(0.5 if side == 'p' else -0.5) if other == port else 0}"
-                      for other in CORE_PORTS for side in "pn"]
-            analyses.append(((code_alters(vdd, code) if index == 0 else []) + drives, f"v{port}p"))
+    for port in CORE_PORTS:
+        drives = [f"alter v{other}{side} ac={(0.5 if side == 'p' else -0.5) if other == port else 0}"
+                  for other in CORE_PORTS for side in "pn"]
+        analyses.append((drives, [f"v{other}p" for other in CORE_PORTS]))
     body = f"""
 .include {header}
 .include {netlist}
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 vss vss 0 0
-iref ibias vss {10e-6 if powered else 0}
+iref ibias vss 10u
 rref ibias vss 10meg
-ven en 0 {supply}
+ven en 0 {vdd}
 vosc osc_en 0 0
-xbias ibias en osc_en vbn vbn_m vcn vcp vcm_bias vdd vss bias
-{"rvcm vcm_bias vcm 1" if powered else f"vvcm vcm 0 {vdd / 2}"}
-{chr(10).join(f"vb{bit} b{bit} 0 0" for bit in range(5))}
+xbias ibias en osc_en vbn vbn_m vcn vcp vcm vdd vss bias
+{chr(10).join(f"vb{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5))}
 {chr(10).join(f"v{port}{side} {port}{side} vcm dc 0 ac 0" for port in CORE_PORTS for side in "pn")}
 xcm3 v3p v3n vcm vcmfb3 vbn vdd vss cmfb
 {master.core_line()}
 .control
 set num_threads=1
-{ac_points(vdd, analyses)}
+{ac_points(analyses)}
 .endc
 """
-    name = "core_nodes" if powered else "core_nodes_off"
-    text = sd.run(folder, name, body)
+    text = sd.run(folder, "core_nodes", body)
     if "Transient op" in text:
-        raise sd.SimulationError(f"the operating point of {name} needed the transient fallback")
-    table = ac_table(text, len(codes) * len(CORE_PORTS)).reshape(len(codes), len(CORE_PORTS))
-    return {port: table[:, index] for index, port in enumerate(CORE_PORTS)}
+        raise sd.SimulationError("the operating point of core_nodes needed the transient fallback")
+    table = ac_table(text, len(CORE_PORTS) ** 2).reshape(len(CORE_PORTS), len(CORE_PORTS))
+    return {port: dict(zip(CORE_PORTS, row)) for port, row in zip(CORE_PORTS, table)}
 
 
 # ---------------------------------------------------------------- unit
@@ -429,6 +431,50 @@ def model_hd3(program, folder, parameters, code):
     return measure.harmonic_dbc(data[:, 0], data[:, 2], TONE_HZ, 4)
 
 
+def tone_level(time, value, freq_hz, window_s):
+    """Peak amplitude of one tone over the last window of a run, which must hold whole periods of it."""
+    periods = freq_hz * window_s
+    if freq_hz <= 0 or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise measure.MeasureError(f"a window of {window_s:g} s holds no whole number of periods of {freq_hz:g} Hz")
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    points = max(64, int(round(window_s * 4 * 20e6)))
+    samples = measure.uniform(time, value, time[-1] - window_s, time[-1], points)
+    phase = 2 * np.pi * freq_hz * window_s * np.arange(points) / points
+    return float(2 * abs(np.dot(samples, np.exp(-1j * phase))) / points)
+
+
+def master_frequency(parameters, code):
+    """Master frequency at a code, as master_model.sv interpolates its period between codes 0, 14 and 31."""
+    low, high = (0, 14) if code <= 14 else (14, 31)
+    cap = [parameters[f"master_cap_f_{k}"] for k in (low, code, high)]
+    periods = [1 / parameters[f"master_freq_hz_{k}"] for k in (low, high)]
+    return 1 / (periods[0] + (periods[1] - periods[0]) * (cap[1] - cap[0]) / (cap[2] - cap[0]))
+
+
+def reference_search(frequency, target, phase):
+    """Code that the tuning logic picks, from the master frequency per code.
+
+    Each trial counts 16 MHz cycles over 16 master periods, starting at 1, and keeps its
+    bit while the count is below the target. phase (0 to 1) is where the first counted
+    edge falls within a clock cycle.
+    """
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        count = 1 + math.floor(16 * 16e6 / frequency(code | bit) + phase)
+        if count < target:
+            code |= bit
+    return code
+
+
+def target_count(text=None):
+    """TARGET of the tuning logic, as its source sets it."""
+    text = (sd.ROOT / "rtl" / "tune_fsm.sv").read_text() if text is None else text
+    found = re.search(r"parameter\s+int\s+TARGET\s*=\s*(\d+)", text)
+    if not found:
+        raise measure.MeasureError("the tuning logic sets no TARGET")
+    return int(found[1])
+
+
 def search(folder, parameters):
     """The code that the tuning logic finds on the master model, and whether it finished."""
     program = compile_model(folder, "search_bench")
@@ -449,19 +495,25 @@ def model_parameters(header, netlist, folder, vdd):
 
 
 def drawn_nodes(parameters, core, code):
-    """C1 and C_L2 as the drawn core holds them at the code, following the schematic arrays' steps elsewhere.
+    """C1, C_L2 and the section's units as the drawn core holds them at the code.
 
     The core's V1 port holds the array, the core's units and CMFB amplifier and the extracted
     wiring. Outside the core V1 carries the input unit's output, both sides of its
-    termination and the ladder's wiring estimate. X2 lies wholly inside the core.
+    termination and the ladder's wiring estimate. X2 lies wholly inside the core. Away
+    from the code the arrays follow the schematic arrays' steps. Each section unit's phase
+    at the edge, wiring couplings included, becomes its delay.
     """
     omega = 2 * math.pi * ARRAY_HZ
     outside = {"c1": 2 * parameters["unit_cout_f"] + parameters["unit_cin_f"] + V1_WIRING_F, "l2": 0.0}
     drawn = dict(parameters)
     for name, port in (("c1", "v1"), ("l2", "x2")):
-        offset = core[port].imag / omega - parameters[f"cap_{name}_f_{code}"]
+        offset = core[port][port].imag / omega - parameters[f"cap_{name}_f_{code}"]
         drawn.update({f"cap_{name}_f_{k}": parameters[f"cap_{name}_f_{k}"] + offset for k in CODES})
         drawn[f"share_{name}_f"] = outside[name]
+    # a unit pushing into a held port shows as minus its transadmittance there
+    for unit, (source, port, sign) in SECTION_UNITS.items():
+        lag = -cmath.phase(-sign * core[source][port])
+        drawn[f"delay_{unit}_s"] = lag / omega
     return drawn
 
 
@@ -481,11 +533,12 @@ def bench():
     yield f"done = {done}"
     yield f"cal_us = {cal_us:.2f}"
 
-    core = core_nodes(header, netlist, folder, vdd, [code], True)
-    parameters = drawn_nodes(parameters, {port: values[0] for port, values in core.items()}, code)
+    parameters = drawn_nodes(parameters, core_nodes(header, netlist, folder, vdd, code), code)
     path = folder / "model_params_drawn.txt"
     write_parameters(path, parameters)
     yield f"drawn_c1_pf = {(parameters[f'cap_c1_f_{code}'] + parameters['share_c1_f']) * 1e12:.4f}"
+    for unit in SECTION_UNITS:
+        yield f"phase_{unit}_deg = {-360 * EDGE_HZ * parameters[f'delay_{unit}_s']:.3f}"
 
     freq, gain, _ = system.response(header, netlist, folder, vdd, code)
     edge = measure.edge(freq, gain)

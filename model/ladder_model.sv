@@ -20,6 +20,7 @@ module ladder_model (
     real lead2, lead4;         // phase-lead rppd, both sides
     real source, input_delay;  // 2 kohm source into the input unit's gates
     real go;
+    real delay12, delay32, delay21, delay23;  // section units as drawn in the core
 
     // ------------------------------------------------------------ state
     real v1, v3, v5;           // shunt nodes
@@ -51,11 +52,19 @@ module ladder_model (
         source      = get("source_ohm");
         input_delay = source * get("unit_cin_f");
         go          = unit_model::conductance;
+        delay12     = get("delay_g12_s");
+        delay32     = get("delay_g32_s");
+        delay21     = get("delay_g21_s");
+        delay23     = get("delay_g23_s");
         if ($value$plusargs("step_ns=%f", step_ns) && !(step_ns > 0.0)) $fatal(1, "step_ns is not positive");
     end
 
     function automatic real unit(input real v, input real rate);
         return unit_model::current(v, rate);
+    endfunction
+
+    function automatic real section_unit(input real v, input real rate, input real delay);
+        return unit_model::current_placed(v, rate, delay);
     endfunction
 
     // gyrator node in front of its lead resistor and array
@@ -73,14 +82,16 @@ module ladder_model (
                          input int k, output real d1, output real d3, output real d5, output real d2, output real d4,
                          output real n2, output real n4);
         real i2, i4, i1, i3, i5, a, b, c, e, f, m;
-        i2 = unit(s1, rate1) - unit(s3, rate3);
+        i2 = section_unit(s1, rate1, delay12) - section_unit(s3, rate3, delay32);
         n2 = gyrator(s2, i2, lead2);
         d2 = (i2 - 2.0 * go * n2 - gl2[k] * s2) / cl2[k];
         i4 = unit(s3, rate3) - unit(s5, rate5);
         n4 = gyrator(s4, i4, lead4);
         d4 = (i4 - 2.0 * go * n4 - gl4[k] * s4) / cl4[k];
-        i1 = unit(u, rate_in) - unit(s1, rate1) - unit(n2, rate_x2) - 3.0 * go * s1 - g1[k] * s1 - g2[k] * (s1 - s3);
-        i3 = unit(n2, rate_x2) - unit(n4, rate_x4) - 2.0 * go * s3 - g3[k] * s3 - g2[k] * (s3 - s1) - g4[k] * (s3 - s5);
+        i1 = unit(u, rate_in) - unit(s1, rate1) - section_unit(n2, rate_x2, delay21) - 3.0 * go * s1 - g1[k] * s1
+           - g2[k] * (s1 - s3);
+        i3 = section_unit(n2, rate_x2, delay23) - unit(n4, rate_x4) - 2.0 * go * s3 - g3[k] * s3 - g2[k] * (s3 - s1)
+           - g4[k] * (s3 - s5);
         i5 = unit(n4, rate_x4) - unit(s5, rate5) - 2.0 * go * s5 - g5[k] * s5 - g4[k] * (s5 - s3);
         // tridiagonal capacitance matrix, solved by elimination
         a = c1[k] + c2[k];
@@ -126,7 +137,7 @@ module ladder_model (
             v5 = v5 + h * rate5;
             q2 = q2 + h / 6 * (k1[3] + 2 * k2[3] + 2 * k3[3] + k4[3]);
             q4 = q4 + h / 6 * (k1[4] + 2 * k2[4] + 2 * k3[4] + k4[4]);
-            rate_x2 = (gyrator(q2, unit(v1, rate1) - unit(v3, rate3), lead2) - x2) / h;
+            rate_x2 = (gyrator(q2, section_unit(v1, rate1, delay12) - section_unit(v3, rate3, delay32), lead2) - x2) / h;
             rate_x4 = (gyrator(q4, unit(v3, rate3) - unit(v5, rate5), lead4) - x4) / h;
             x2 = x2 + h * rate_x2;
             x4 = x4 + h * rate_x4;

@@ -50,4 +50,9 @@ package unit_model;
         return transfer(v - delay * rate);
     endfunction
 
+    // The same for a unit whose delay was taken where it is placed
+    function automatic real current_placed(input real v, input real rate, input real placed_delay);
+        return transfer(v - placed_delay * rate);
+    endfunction
+
 endpackage

@@ -194,3 +194,40 @@ def test_missing_parameter_stops_the_model(tmp_path):
                              if not line.startswith("master_freq_hz_14")))
     done = vvp(tmp_path, "master_probe", f"+model_params={short}", "+code=3")
     assert "FATAL" in done.stdout + done.stderr and "master_freq_hz_14" in done.stdout + done.stderr
+
+
+# ---------------------------------------------------------------- records
+def test_tone_level_of_two_tones():
+    time = np.arange(0, 12e-6, 1e-9)
+    wave = 0.2 * np.sin(2 * math.pi * 5e6 * time) + 1e-3 * np.cos(2 * math.pi * 2e6 * time + 0.3)
+    assert model.tone_level(time, wave, 2e6, 5e-6) == pytest.approx(1e-3, rel=1e-3)
+    assert model.tone_level(time, wave, 5e6, 5e-6) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_tone_level_needs_whole_periods():
+    time = np.arange(0, 12e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        model.tone_level(time, np.sin(2 * math.pi * 1.1e6 * time), 1.1e6, 5.05e-6)
+
+
+def test_master_frequency_follows_the_table():
+    table = model.read_parameters(CASES / "master_table.txt")
+    assert model.master_frequency(table, 0) == pytest.approx(2.5e6)
+    assert model.master_frequency(table, 7) == pytest.approx(1 / 4.5e-7)
+    assert model.master_frequency(table, 31) == pytest.approx(1.5e6)
+
+
+def test_reference_search_finds_the_crossing_code():
+    # count 1 + 16 x 16 MHz / f falls below 131 above 1.9692 MHz, at code 12 here
+    def frequency(code):
+        return 2.6e6 - 0.05e6 * code
+    assert model.reference_search(frequency, 131, 0.0) == 12
+    assert model.reference_search(lambda code: 10e6, 131, 0.0) == 31
+    assert model.reference_search(lambda code: 1e6, 131, 0.0) == 0
+
+
+def test_target_is_read_from_the_logic():
+    assert model.target_count("    parameter int TARGET = 140  // count\n") == 140
+    assert 100 < model.target_count() < 200
+    with pytest.raises(measure.MeasureError):
+        model.target_count("    parameter TARGET = 140\n")
