@@ -230,19 +230,8 @@ CORE_PORTS = ("v1", "x2", "v3")
 SECTION_UNITS = {"g12": ("v1", "x2", 1), "g32": ("v3", "x2", -1), "g21": ("x2", "v1", -1), "g23": ("x2", "v3", 1)}
 
 
-def core_nodes(header, netlist, folder, vdd, code):
-    """Admittances between the core's V1, X2 and V3 ports at one code, each port driven alone, the others held.
-
-    Entry [a][b] is the current into port b for a volt on port a. The diagonal holds the
-    drawn arrays with their extracted wiring, the core's units and its CMFB amplifiers.
-    The other entries are the section's units as drawn, wiring couplings included.
-    """
-    analyses = []
-    for port in CORE_PORTS:
-        drives = [f"alter v{other}{side} ac={(0.5 if side == 'p' else -0.5) if other == port else 0}"
-                  for other in CORE_PORTS for side in "pn"]
-        analyses.append((drives, [f"v{other}p" for other in CORE_PORTS]))
-    body = f"""
+def core_deck(header, netlist, vdd, code, holding, analysis):
+    return f"""
 .include {header}
 .include {netlist}
 vdd vdd 0 {vdd}
@@ -253,15 +242,44 @@ ven en 0 {vdd}
 vosc osc_en 0 0
 xbias ibias en osc_en vbn vbn_m vcn vcp vcm vdd vss bias
 {chr(10).join(f"vb{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5))}
-{chr(10).join(f"v{port}{side} {port}{side} vcm dc 0 ac 0" for port in CORE_PORTS for side in "pn")}
+{holding}
 xcm3 v3p v3n vcm vcmfb3 vbn vdd vss cmfb
 {master.core_line()}
 .control
 set num_threads=1
-{ac_points(analyses)}
+{analysis}
 .endc
 """
-    text = sd.run(folder, "core_nodes", body)
+
+
+def core_nodes(header, netlist, folder, vdd, code):
+    """Admittances between the core's V1, X2 and V3 ports at one code, each port driven alone, the others held.
+
+    Entry [a][b] is the current into port b for a volt on port a. Each port is held or
+    driven differentially only, so its common mode stays with its own CMFB amplifier.
+    The diagonal holds the drawn arrays with their extracted wiring, the core's units and
+    its CMFB amplifiers. The other entries are the section's units as drawn, wiring
+    couplings included.
+
+    Newton alone does not find that operating point at every corner, so it starts from
+    the one found with each side held at vcm, through a buffer so that the bias divider
+    is not loaded.
+    """
+    forced = ("evcm vcm_held 0 vcm 0 1\n"
+              + "\n".join(f"v{port}{side} {port}{side} vcm_held 0" for port in CORE_PORTS for side in "pn"))
+    text = sd.run(folder, "core_held", core_deck(header, netlist, vdd, code, forced, "op\nwrnodev core_held.ic"))
+    if "Transient op" in text:
+        raise sd.SimulationError("the operating point of core_held needed the transient fallback")
+    levels = re.findall(r"(?m)^\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", (folder / "core_held.ic").read_text())
+    if len(levels) < 100:
+        raise sd.SimulationError(f"the held core's operating point holds only {len(levels)} nodes")
+    analyses = []
+    for port in CORE_PORTS:
+        drives = [f"alter v{other} ac={1 if other == port else 0}" for other in CORE_PORTS]
+        analyses.append((drives, [f"v{other}" for other in CORE_PORTS]))
+    holding = "\n".join([f"v{port} {port}p {port}n dc 0 ac 0" for port in CORE_PORTS]
+                         + [f".nodeset {node}={level}" for node, level in levels])
+    text = sd.run(folder, "core_nodes", core_deck(header, netlist, vdd, code, holding, ac_points(analyses)))
     if "Transient op" in text:
         raise sd.SimulationError("the operating point of core_nodes needed the transient fallback")
     table = ac_table(text, len(CORE_PORTS) ** 2).reshape(len(CORE_PORTS), len(CORE_PORTS))
@@ -316,6 +334,7 @@ print real(y21) imag(y21) real(y22) imag(y22) real(y11) imag(y11)
     y22 = complex(sd.value(text, "real(y22)"), sd.value(text, "imag(y22)"))
     parameters = unit_parameters(curve[:, 0], curve[:, 1], y21, y22.real, y22.imag / (2 * math.pi * EDGE_HZ))
     parameters["unit_cin_f"] = sd.value(text, "imag(y11)") / (2 * math.pi * EDGE_HZ)
+    parameters["unit_gin_s"] = sd.value(text, "real(y11)")
     return parameters
 
 
@@ -510,10 +529,23 @@ def drawn_nodes(parameters, core, code):
         offset = core[port][port].imag / omega - parameters[f"cap_{name}_f_{code}"]
         drawn.update({f"cap_{name}_f_{k}": parameters[f"cap_{name}_f_{k}"] + offset for k in CODES})
         drawn[f"share_{name}_f"] = outside[name]
+
+    # V1 inside the core holds one unit output and one unit input besides the array
+    units = parameters["unit_go_s"] + parameters["unit_gin_s"]
+    offset = core["v1"]["v1"].real - units - parameters[f"loss_c1_s_{code}"]
+    drawn.update({f"loss_c1_s_{k}": max(0.0, parameters[f"loss_c1_s_{k}"] + offset) for k in CODES})
+
+    # X2 holds two outputs and two inputs, and the rest of its conductance is the lead
+    cap = drawn[f"cap_l2_f_{code}"]
+    rest = core["x2"]["x2"].real - 2 * units - parameters[f"loss_l2_s_{code}"]
+    if rest <= 0:
+        raise measure.MeasureError("the drawn X2 node shows no phase lead")
+    drawn["lead_l2_ohm"] = rest / (omega * cap) ** 2
+
     # a unit pushing into a held port shows as minus its transadmittance there
     for unit, (source, port, sign) in SECTION_UNITS.items():
-        lag = -cmath.phase(-sign * core[source][port])
-        drawn[f"delay_{unit}_s"] = lag / omega
+        drawn[f"delay_{unit}_s"] = -cmath.phase(-sign * core[source][port]) / omega
+        drawn[f"gain_{unit}"] = abs(core[source][port]) / parameters["unit_g_s"]
     return drawn
 
 
@@ -539,6 +571,8 @@ def bench():
     yield f"drawn_c1_pf = {(parameters[f'cap_c1_f_{code}'] + parameters['share_c1_f']) * 1e12:.4f}"
     for unit in SECTION_UNITS:
         yield f"phase_{unit}_deg = {-360 * EDGE_HZ * parameters[f'delay_{unit}_s']:.3f}"
+        yield f"gain_{unit} = {parameters[f'gain_{unit}']:.4f}"
+    yield f"lead_l2_ohm = {parameters['lead_l2_ohm']:.1f}"
 
     freq, gain, _ = system.response(header, netlist, folder, vdd, code)
     edge = measure.edge(freq, gain)

@@ -19,8 +19,9 @@ module ladder_model (
     real g1 [32], gl2 [32], g2 [32], g3 [32], gl4 [32], g4 [32], g5 [32];
     real lead2, lead4;         // phase-lead rppd, both sides
     real source, input_delay;  // 2 kohm source into the input unit's gates
-    real go;
+    real go, gin;
     real delay12, delay32, delay21, delay23;  // section units as drawn in the core
+    real gain12, gain32, gain21, gain23;
 
     // ------------------------------------------------------------ state
     real v1, v3, v5;           // shunt nodes
@@ -52,6 +53,11 @@ module ladder_model (
         source      = get("source_ohm");
         input_delay = source * get("unit_cin_f");
         go          = unit_model::conductance;
+        gin         = unit_model::input_conductance;
+        gain12      = get("gain_g12");
+        gain32      = get("gain_g32");
+        gain21      = get("gain_g21");
+        gain23      = get("gain_g23");
         delay12     = get("delay_g12_s");
         delay32     = get("delay_g32_s");
         delay21     = get("delay_g21_s");
@@ -63,36 +69,38 @@ module ladder_model (
         return unit_model::current(v, rate);
     endfunction
 
-    function automatic real section_unit(input real v, input real rate, input real delay);
-        return unit_model::current_placed(v, rate, delay);
+    function automatic real section_unit(input real v, input real rate, input real delay, input real gain);
+        return gain * unit_model::current_placed(v, rate, delay);
     endfunction
 
     // gyrator node in front of its lead resistor and array
     function automatic real gyrator(input real array, input real i, input real lead);
-        return (array + lead * i) / (1.0 + 2.0 * go * lead);
+        return (array + lead * i) / (1.0 + 2.0 * (go + gin) * lead);
     endfunction
 
     // ------------------------------------------------------------ node equations
-    // Every array is a capacitance with its loss conductance in parallel.
-    // C1 dv1/dt + C2 d(v1-v3)/dt = i(xgin) - i(xgt1) - i(xg21) - 3 go v1 - losses
-    // C3 dv3/dt + C2 d(v3-v1)/dt + C4 d(v3-v5)/dt = i(xg23) - i(xg43) - 2 go v3 - losses
-    // C5 dv5/dt + C4 d(v5-v3)/dt = i(xg45) - i(xgt5) - 2 go v5 - losses
-    // C_L2 dq2/dt = i(xg12) - i(xg32) - 2 go x2 - G_L2 q2,  x2 = q2 + R2 (C_L2 dq2/dt + G_L2 q2), likewise X4
+    // Every array is a capacitance with its loss conductance in parallel, and every
+    // unit loads its output node with go and its input node with gin.
+    // C1 dv1/dt + C2 d(v1-v3)/dt = i(xgin) - i(xgt1) - i(xg21) - (3 go + 2 gin) v1 - losses
+    // C3 dv3/dt + C2 d(v3-v1)/dt + C4 d(v3-v5)/dt = i(xg23) - i(xg43) - 2 (go + gin) v3 - losses
+    // C5 dv5/dt + C4 d(v5-v3)/dt = i(xg45) - i(xgt5) - 2 (go + gin) v5 - losses
+    // C_L2 dq2/dt = i(xg12) - i(xg32) - 2 (go + gin) x2 - G_L2 q2,  x2 = q2 + R2 (C_L2 dq2/dt + G_L2 q2)
+    // and likewise X4
     task automatic slope(input real u, input real s1, input real s3, input real s5, input real s2, input real s4,
                          input int k, output real d1, output real d3, output real d5, output real d2, output real d4,
                          output real n2, output real n4);
         real i2, i4, i1, i3, i5, a, b, c, e, f, m;
-        i2 = section_unit(s1, rate1, delay12) - section_unit(s3, rate3, delay32);
+        i2 = section_unit(s1, rate1, delay12, gain12) - section_unit(s3, rate3, delay32, gain32);
         n2 = gyrator(s2, i2, lead2);
-        d2 = (i2 - 2.0 * go * n2 - gl2[k] * s2) / cl2[k];
+        d2 = (i2 - 2.0 * (go + gin) * n2 - gl2[k] * s2) / cl2[k];
         i4 = unit(s3, rate3) - unit(s5, rate5);
         n4 = gyrator(s4, i4, lead4);
-        d4 = (i4 - 2.0 * go * n4 - gl4[k] * s4) / cl4[k];
-        i1 = unit(u, rate_in) - unit(s1, rate1) - section_unit(n2, rate_x2, delay21) - 3.0 * go * s1 - g1[k] * s1
-           - g2[k] * (s1 - s3);
-        i3 = section_unit(n2, rate_x2, delay23) - unit(n4, rate_x4) - 2.0 * go * s3 - g3[k] * s3 - g2[k] * (s3 - s1)
+        d4 = (i4 - 2.0 * (go + gin) * n4 - gl4[k] * s4) / cl4[k];
+        i1 = unit(u, rate_in) - unit(s1, rate1) - section_unit(n2, rate_x2, delay21, gain21)
+           - (3.0 * go + 2.0 * gin) * s1 - g1[k] * s1 - g2[k] * (s1 - s3);
+        i3 = section_unit(n2, rate_x2, delay23, gain23) - unit(n4, rate_x4) - 2.0 * (go + gin) * s3 - g3[k] * s3 - g2[k] * (s3 - s1)
            - g4[k] * (s3 - s5);
-        i5 = unit(n4, rate_x4) - unit(s5, rate5) - 2.0 * go * s5 - g5[k] * s5 - g4[k] * (s5 - s3);
+        i5 = unit(n4, rate_x4) - unit(s5, rate5) - 2.0 * (go + gin) * s5 - g5[k] * s5 - g4[k] * (s5 - s3);
         // tridiagonal capacitance matrix, solved by elimination
         a = c1[k] + c2[k];
         b = c2[k] + c3[k] + c4[k];
@@ -137,7 +145,7 @@ module ladder_model (
             v5 = v5 + h * rate5;
             q2 = q2 + h / 6 * (k1[3] + 2 * k2[3] + 2 * k3[3] + k4[3]);
             q4 = q4 + h / 6 * (k1[4] + 2 * k2[4] + 2 * k3[4] + k4[4]);
-            rate_x2 = (gyrator(q2, section_unit(v1, rate1, delay12) - section_unit(v3, rate3, delay32), lead2) - x2) / h;
+            rate_x2 = (gyrator(q2, section_unit(v1, rate1, delay12, gain12) - section_unit(v3, rate3, delay32, gain32), lead2) - x2) / h;
             rate_x4 = (gyrator(q4, unit(v3, rate3) - unit(v5, rate5), lead4) - x4) / h;
             x2 = x2 + h * rate_x2;
             x4 = x4 + h * rate_x4;

@@ -10,6 +10,7 @@ package unit_model;
 
     real gm;             // transconductance at the edge, S
     real conductance;    // differential output conductance, S
+    real input_conductance;  // differential, S
     real delay;          // excess phase at the edge as a delay, s
     real step;           // transfer curve spacing, V
     real curve [SIZE];   // differential output current, A
@@ -20,6 +21,7 @@ package unit_model;
         load();
         gm          = get("unit_g_s");
         conductance = get("unit_go_s");
+        input_conductance = get("unit_gin_s");
         delay       = get("unit_delay_s");
         step        = get("unit_curve_step_v");
         points      = int'(get("unit_curve_points"));

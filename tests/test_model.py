@@ -231,3 +231,47 @@ def test_target_is_read_from_the_logic():
     assert 100 < model.target_count() < 200
     with pytest.raises(measure.MeasureError):
         model.target_count("    parameter TARGET = 140\n")
+
+
+# ---------------------------------------------------------------- drawn core
+def drawn_case(lead_ohm=80.0, lag_deg=0.2):
+    omega = 2 * math.pi * 2.55e6
+    parameters = {"unit_g_s": 50e-6, "unit_go_s": 2e-8, "unit_gin_s": -5e-9, "unit_cout_f": 25e-15, "unit_cin_f": 27e-15}
+    for name in ("c1", "l2"):
+        parameters.update({f"cap_{name}_f_{k}": (2.0 + 0.06 * k) * 1e-12 for k in range(32)})
+        parameters.update({f"loss_{name}_s_{k}": 1e-8 for k in range(32)})
+    units = 2e-8 - 5e-9
+    c_v1, c_x2 = 3.2e-12, 3.0e-12
+    transfer = 50.5e-6 * complex(math.cos(math.radians(lag_deg)), -math.sin(math.radians(lag_deg)))
+    core = {"v1": {"v1": complex(units + 1.2e-8, omega * c_v1), "x2": -transfer, "v3": 0j},
+            "x2": {"v1": transfer, "x2": complex(2 * units + 1e-8 + lead_ohm * (omega * c_x2) ** 2, omega * c_x2),
+                   "v3": -transfer},
+            "v3": {"v1": 0j, "x2": transfer, "v3": complex(1e-8, omega * 1e-13)}}
+    return parameters, core, omega
+
+
+def test_drawn_nodes_known_core():
+    parameters, core, omega = drawn_case()
+    drawn = model.drawn_nodes(parameters, core, 13)
+    assert drawn["cap_c1_f_13"] == pytest.approx(3.2e-12)
+    assert drawn["cap_l2_f_13"] == pytest.approx(3.0e-12)
+    # the arrays keep their steps away from the code
+    assert drawn["cap_c1_f_14"] - drawn["cap_c1_f_13"] == pytest.approx(0.06e-12)
+    assert drawn["share_c1_f"] == pytest.approx(2 * 25e-15 + 27e-15 + model.V1_WIRING_F)
+    assert drawn["loss_c1_s_13"] == pytest.approx(1.2e-8)
+    assert drawn["lead_l2_ohm"] == pytest.approx(80.0, rel=1e-6)
+    for unit in model.SECTION_UNITS:
+        assert drawn[f"delay_{unit}_s"] == pytest.approx(math.radians(0.2) / omega, rel=1e-6)
+        assert drawn[f"gain_{unit}"] == pytest.approx(1.01)
+
+
+def test_drawn_nodes_lead_gives_negative_delay():
+    parameters, core, _ = drawn_case(lag_deg=-0.3)
+    drawn = model.drawn_nodes(parameters, core, 13)
+    assert all(drawn[f"delay_{unit}_s"] < 0 for unit in model.SECTION_UNITS)
+
+
+def test_drawn_nodes_without_lead_fails():
+    parameters, core, _ = drawn_case(lead_ohm=-50.0)
+    with pytest.raises(measure.MeasureError):
+        model.drawn_nodes(parameters, core, 13)
