@@ -22,7 +22,7 @@ MASTER_IC_MV = 160
 MASTER_START_MV = 20
 MASTER_PERIODS = 2
 ARRAY_HZ = 2.55e6
-UNIT_SWEEP_V = 0.3
+UNIT_SWEEP_V = 0.6
 
 # ---------------------------------------------------------------- design as intended
 # Node capacitance is C_nom (0.72 + 0.02 k), C_nom = prototype value x G / (2 pi 2.55 MHz)
@@ -319,7 +319,7 @@ vdrive oop oon dc 0 ac 1
 .control
 set num_threads=1
 set wr_singlescale
-dc vid -{UNIT_SWEEP_V} {UNIT_SWEEP_V} {UNIT_SWEEP_V / 40}
+dc vid -{UNIT_SWEEP_V} {UNIT_SWEEP_V} {UNIT_SWEEP_V / 80}
 wrdata unit_curve.txt i(vsh)
 ac lin 1 {EDGE_HZ} {EDGE_HZ}
 let y21 = i(vsh) / (v(inp) - v(inn))
@@ -473,13 +473,14 @@ def master_frequency(parameters, code):
 def reference_search(frequency, target, phase):
     """Code that the tuning logic picks, from the master frequency per code.
 
-    Each trial counts 16 MHz cycles over 16 master periods, starting at 1, and keeps its
-    bit while the count is below the target. phase (0 to 1) is where the first counted
-    edge falls within a clock cycle.
+    Each trial counts the 16 MHz cycles between the clock that sees the first counted
+    master edge and the one that sees the 16th after it, and keeps its bit while the count
+    is below the target. phase (0 to 1) is where the first counted edge falls within a
+    clock cycle.
     """
     code = 0
     for bit in (16, 8, 4, 2, 1):
-        count = 1 + math.floor(16 * 16e6 / frequency(code | bit) + phase)
+        count = math.floor(16 * 16e6 / frequency(code | bit) + phase)
         if count < target:
             code |= bit
     return code

@@ -218,10 +218,13 @@ def test_master_frequency_follows_the_table():
 
 
 def test_reference_search_finds_the_crossing_code():
-    # count 1 + 16 x 16 MHz / f falls below 131 above 1.9692 MHz, at code 12 here
+    # the count 16 x 16 MHz / f falls below 131 above 1.9542 MHz, at code 12 here
     def frequency(code):
         return 2.6e6 - 0.05e6 * code
     assert model.reference_search(frequency, 131, 0.0) == 12
+    # 130.4 counts at code 13 stays below the target unless the first edge comes late
+    assert model.reference_search(lambda code: 2.6e6 - 0.049e6 * code, 131, 0.0) == 13
+    assert model.reference_search(lambda code: 2.6e6 - 0.049e6 * code, 131, 0.9) == 12
     assert model.reference_search(lambda code: 10e6, 131, 0.0) == 31
     assert model.reference_search(lambda code: 1e6, 131, 0.0) == 0
 
