@@ -60,7 +60,7 @@ The ports of the top level are listed below.
 
 ## 3 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit 8d6e2b6), that is `signoff run` of signoff/faithcutoff.toml and signoff/core.toml. Every bench that holds the core simulates the core's extraction (C only, fingers merged), so its figures are marked extracted. The other benches run on the schematic with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone (commit 8d6e2b6), that is `signoff run` of signoff/faithcutoff.toml and signoff/core.toml. Every bench that holds the core simulates the core's extraction (C only, fingers merged), so its figures are marked extracted. The other benches run on the schematic with junction areas and estimated wire loads. The model's figures come from single `signoff sim` runs of its bench and are given in section 8. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
 
 The table gives each row's figure at every corner and the netlist it comes from.
 
@@ -102,7 +102,7 @@ Further figures at tt, from the same run, are listed below.
 
 The planted circuit fault (bit 4 of the shunt array drawn with the unit capacitor of bit 0) aims at the tuning span row. The faults check could not judge it, because the tuning span row already fails at ss_cold without the fault. It is on the open list until that row holds again. The planted layout fault (the trims of C1 and C_L2 swapped in the layout script) fails LVS of the core.
 
-The items still open are listed with their reasons in signoff/pending. They are the real-number model and its agreement row, the logic bench, the Icarus reset test, the OpenROAD flow and its slack rows, the model and logic faults, the ripple and tuning span at ss_cold with the drawn core, the master node B common mode at ss_cold, and three crossed corners. The last line of the faithcutoff run is therefore SIGNOFF OPEN.
+The items still open are listed with their reasons in signoff/pending. They are the logic bench, the Icarus reset test, the OpenROAD flow and its slack rows, the logic fault, the ripple and tuning span at ss_cold with the drawn core, the master node B common mode at ss_cold, and three crossed corners. The last line of the faithcutoff run is therefore SIGNOFF OPEN.
 
 ## 4 Layout
 
@@ -150,3 +150,23 @@ The calibration transient runs ngspice's default truncation tolerance for circui
 The master's loop margins (its common-mode loops and a section unit's booster) are taken in copies of the schematic core, because the extracted core is one flat netlist with no instance to open. Every other master figure comes from the extracted core.
 
 The master settles at 150 to 185 mV peak differential over the corners. The target count of 131 comes from the extracted master at tt: its counts at codes 12, 13 and 14 are 128.19, 130.42 and 132.50, the ladder's edge crosses 2.55 MHz at code 12.5, and the target is the count there plus half a code step and half a count.
+
+## 8 Model
+
+The real-number model in model/ is SystemVerilog for Icarus (`iverilog -g2012`), one block a file, written as node equations with a fixed 2 ns fourth-order Runge-Kutta step. The ladder model (ladder_model.sv) holds the 11 units of unit_model.sv (transconductance and phase at the edge, output and input conductance, and the transfer curve of a DC sweep), the seven arrays of cap_array_model.sv (capacitance and loss per code), the C_L2 and C_L4 lead resistors, the 2 kohm source and the output load. The master model (master_model.sv) holds two integrators on C_A and C_B and an energy limiter. Its period follows the array capacitance between codes 0, 14 and 31, where its frequency and amplitude are the master's on the extracted core. Both read their parameters from the file named by `+model_params=PATH`, through model_params.sv.
+
+The command bench `model` (benches/model.py) makes every parameter at the corner through the sign-off header and netlist. It runs the master on the extracted core at codes 0, 14 and 31 (2.5 us each, started near the final amplitude by .ic, code 14 from 20 mV for the start-up time), one AC run of the unit with a DC sweep, one AC run per array over all codes, and the phase-lead resistors. The code under test is the one that rtl/tune_fsm.sv finds on the master model in Icarus. At that code one AC run of the extracted core gives C1, C_L2, the section units' transadmittance and the X2 node's conductance, because the drawn arrays and units differ from the schematic ones (failure note on the model edge against the drawn core). The bench then compares the model's edge, from the DFT of its response to a 10 ns Gaussian pulse, with the transistor ladder's AC edge at the same code, and prints the model's HD3 for the 1 MHz, 100 mV peak tone.
+
+The table gives the figures of the bench at each corner, from runs of `signoff sim signoff/faithcutoff.toml model --corner C`, beside system.hd3_dbc of the CI run.
+
+| Corner | Code | Transistor edge, MHz | Model edge, MHz | edge_error_pct (limit +-3) | Model HD3, dBc | system.hd3_dbc, dBc |
+|---|---|---|---|---|---|---|
+| tt | 13 | 2.5272 | 2.5207 | -0.26 | -55.67 | -52.45 |
+| ss_cold | 5 | 2.5528 | 2.5372 | -0.61 | -54.03 | -50.60 |
+| ss_hot | 2 | 2.5970 | 2.5706 | -1.02 | -56.16 | -52.36 |
+| ff_cold | 26 | 2.5089 | 2.5240 | +0.60 | -54.69 | -52.09 |
+
+The model's HD3 lies 2.6 to 3.8 dB below the transistor ladder's. The model holds no nonlinearity but the units' transfer curves. One bench run took 68.3 s of CPU time at tt. The model's own edge moves by less than 0.05 percent when the step is halved (records, step_check.csv). The planted fault for the model (tests/faults/l4_lead_length.patch, the C_L4 lead resistors ten times too long) gave an edge error of 26.9 percent at tt (transistor edge 1.987 MHz).
+
+The records (code sweep, two tones and calibration under master mismatch) are made by `make records` and are committed in doc/records with their own README.
+

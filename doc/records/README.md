@@ -1,0 +1,23 @@
+# Model records
+
+These records come from the real-number model (model/), not from transistors. Each corner's parameters come from `signoff sim signoff/faithcutoff.toml model --corner C --out build/records/C`, and the records were made with
+
+```
+make records
+```
+
+which runs those four bench runs and then `python3 scripts/model_records.py build/records doc/records`. The code under test at each corner is the one that the tuning logic (rtl/tune_fsm.sv) finds on the master model. C1, C_L2 and the section units are taken from the extracted core at that code, so at the other codes C1 and C_L2 follow the steps of the schematic arrays.
+
+The files are listed below.
+
+| File | Content |
+|---|---|
+| code_sweep.csv | model edge, its error against 2.55 MHz, ripple and attenuation at 5 MHz, at every code and corner |
+| tuning_span.csv | edge at code 0 over edge at code 31, against 1.25/0.75 |
+| step_check.csv | edge at the code under test with the bench's 2 ns step and with half of it, against a change of 0.05 percent |
+| two_tone_bluetooth.csv | two equal tones at 5 and 8 MHz, the third-order product at 2 MHz at the output and referred to the input by the passband gain |
+| two_tone_inband.csv | two equal tones at 1.0 and 1.2 MHz, the products at 0.8 and 1.4 MHz against the 1 MHz tone at the output |
+| calibration_histogram.csv | edge error after calibration over 1000 draws of the master frequency (Gaussian, 1.0 percent sigma, fixed seed), in 0.5 percent bins |
+| calibration_summary.csv | codes reached, worst edge errors and the share of draws within 4 percent |
+
+Tone levels are peak differential at the source, 2 kohm differential. The calibration record picks each draw's code with a reference of the tuning logic's search (count of 16 MHz cycles over 16 master periods, from 1, with a random first-edge phase), run on the master model's frequency per code, and `reference_search_agrees` says whether that reference gives the bench's code at the nominal master. A status column says met or missed against the 4 percent edge, the 25 percent span and the 0.05 percent step change, and a miss stays in the record.
