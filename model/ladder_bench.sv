@@ -33,14 +33,13 @@ module ladder_bench;
     // reads the value of its own time. Samples are written half a step later.
     initial begin
         string path;
-        int    fd, every, step;
+        int    fd, step;
         real   stop_ns, step_ns;
         if (!$value$plusargs("out=%s", path)) $fatal(1, "no +out=PATH given");
         code       = 5'(int'(number("code", -1.0)));
         if (number("code", -1.0) < 0 || number("code", -1.0) > 31) $fatal(1, "no +code=0..31 given");
         stop_ns    = number("stop_ns", 0.0);
         step_ns    = number("step_ns", 1.0);
-        every      = int'(number("every", 1.0));
         pulse_v    = number("pulse_v", 0.0);
         pulse_ns   = number("pulse_ns", 10.0);
         tone_v[0]  = number("tone_v_1", 0.0);
@@ -55,7 +54,7 @@ module ladder_bench;
         for (step = 1; step * step_ns <= stop_ns; step++) begin
             vin = source(step * step_ns);
             #(step_ns);
-            if (step % every == 0) $fdisplay(fd, "%.3f %.9e %.9e", step * step_ns, vin, vout);
+            $fdisplay(fd, "%.3f %.9e %.9e", step * step_ns, vin, vout);
         end
         $fclose(fd);
         $finish;

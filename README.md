@@ -153,7 +153,7 @@ The master settles at 150 to 185 mV peak differential over the corners. The targ
 
 ## 8 Model
 
-The real-number model in model/ is SystemVerilog for Icarus (`iverilog -g2012`), one block a file, written as node equations with a fixed 2 ns fourth-order Runge-Kutta step. The ladder model (ladder_model.sv) holds the 11 units of unit_model.sv (transconductance and phase at the edge, output and input conductance, and the transfer curve of a DC sweep), the seven arrays of cap_array_model.sv (capacitance and loss per code), the C_L2 and C_L4 lead resistors, the 2 kohm source and the output load. The master model (master_model.sv) holds two integrators on C_A and C_B and an energy limiter. Its period follows the array capacitance between codes 0, 14 and 31, where its frequency and amplitude are the master's on the extracted core. Both read their parameters from the file named by `+model_params=PATH`, through model_params.sv.
+The real-number model in model/ is SystemVerilog for Icarus (`iverilog -g2012`), one block a file, written as node equations integrated by a fourth-order Runge-Kutta method with a fixed step (2 ns for the ladder in the bench, 1 ns for the master). The ladder model (ladder_model.sv) holds the 11 units of unit_model.sv (transconductance and phase at the edge, output and input conductance, and the transfer curve of a DC sweep), the seven arrays of cap_array_model.sv (capacitance and loss per code), the C_L2 and C_L4 lead resistors, the 2 kohm source and the output load. The master model (master_model.sv) holds two integrators on C_A and C_B and an energy limiter. Its period follows the array capacitance between codes 0, 14 and 31, where its frequency and amplitude are the master's on the extracted core. Both read their parameters from the file named by `+model_params=PATH`, through model_params.sv.
 
 The command bench `model` (benches/model.py) makes every parameter at the corner through the sign-off header and netlist. It runs the master on the extracted core at codes 0, 14 and 31 (2.5 us each, started near the final amplitude by .ic, code 14 from 20 mV for the start-up time), one AC run of the unit with a DC sweep, one AC run per array over all codes, and the phase-lead resistors. The code under test is the one that rtl/tune_fsm.sv finds on the master model in Icarus. At that code one AC run of the extracted core gives C1, C_L2, the section units' transadmittance and the X2 node's conductance, because the drawn arrays and units differ from the schematic ones (failure note on the model edge against the drawn core). The bench then compares the model's edge, from the DFT of its response to a 10 ns Gaussian pulse, with the transistor ladder's AC edge at the same code, and prints the model's HD3 for the 1 MHz, 100 mV peak tone.
 
