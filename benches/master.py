@@ -9,7 +9,7 @@ import spicedeck as sd
 
 CODES = (0, 14, 31)
 LOOP_CODES = (0, 31)
-STOP_US = 7
+STOP_US = 9
 ENABLE_US = 1
 
 

@@ -25,7 +25,7 @@ The findings of the first review are listed in the table below.
      - Losses that the master cannot see move the 0.3 dB edge inward, since the last ripple peak falls below the line. Switches at Ron = 1/(100 w C) or uncascoded units moved the edge by up to 23 percent.
      - high
      - Regulated cascodes give a unit gain G r_out of 63.6 to 68.9 dB. Shunt switches are sized for Ron below 1/(1000 w C) at 3.2 MHz.
-     - unit bench (gain_db at every corner), edge row at every corner, model_edge (pending)
+     - unit bench (gain_db at every corner), edge row at every corner, model_edge (the model holds every unit's output conductance and every array's loss)
    * - 2
      - Floating array switches at minimum length are below threshold at ss_cold, and a series switch midpoint had no DC path.
      - high
@@ -159,8 +159,8 @@ The first cut was reviewed once it calibrated at every locked corner. The findin
    * - 22
      - A model fed by 32 master transients a corner costs 115 CPU minutes.
      - high
-     - Not built yet. The model is to take the master at codes 0, 14 and 31.
-     - pending with the model
+     - The model bench runs the master on the extracted core at codes 0, 14 and 31 only, 2.5 us each from near its final amplitude, and takes every array's capacitance per code from one AC run with alter. Between the three codes the master's period follows the arrays' capacitance. The planted model fault reruns only this bench.
+     - model bench (about 68 s of CPU time a corner, model_edge -0.94 to +0.67 percent at the four corners), planted fault l4_lead_length
    * - 23
      - A logic bench at tt alone cannot use frequency tables of the other corners.
      - medium
@@ -169,8 +169,8 @@ The first cut was reviewed once it calibrated at every locked corner. The findin
    * - 24
      - A linear model shows no two-tone product.
      - medium
-     - Not built yet. Each unit of the model is to carry a transfer curve from a DC sweep.
-     - pending with the model
+     - Each unit of the model carries its transfer curve from a DC sweep at the same corner, and the model bench prints the model's HD3 for the 1 MHz, 100 mV peak tone beside the system bench's.
+     - model bench (hd3_dbc -53.92 to -56.07 dBc against -50.35 to -52.52 dBc on transistors), two-tone records in doc/records
 
 5 Crossed corners
 =================

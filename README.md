@@ -2,9 +2,9 @@
 
 faithcutoff is a fifth-order elliptic gm-C lowpass channel filter for the 2 MHz low-IF receiver of a wrist-worn chip, on IHP SG13G2 with 1.2 V sg13_lv devices. The passband edge is 2.55 MHz (the gain 0.3 dB below its 100 kHz value) and the passband ripple is below 0.3 dB. A master oscillator built from the same transconductor and capacitor-array cells is locked to a 16 MHz reference by a five-step frequency-locked successive approximation, and the 5-bit code it finds is applied to every capacitor array of the filter.
 
-The core (the master beside the first gyrator section, with their four capacitor arrays in common centroid) is drawn by one klayout.db script, is clean in DRC and LVS, and is simulated from its extraction in every bench that holds it.
+The core (the master beside the first gyrator section, with their four capacitor arrays in common centroid) is drawn by one klayout.db script, is clean in DRC and LVS, and is simulated from its extraction in every bench that holds it. A real-number SystemVerilog model of ladder and master takes its parameters from block runs at each corner, and the tuning logic goes through the kit's stock OpenROAD flow.
 
-The design carries the gm-C ladder of F. Beffa, "A Low-Power CMOS Bluetooth Transceiver" (ETH Zurich, 2003), section 6.7, from 1.8 V to 1.2 V. A degenerated pair's Gm sits near 1/R and a charge-pump loop filter has no headroom at 1.2 V, so tuning moves from Gm to binary MIM arrays and the tuning loop becomes digital.
+The design carries the gm-C ladder of F. Beffa, "A Low-Power CMOS Bluetooth Transceiver" (ETH Zurich, 2003), section 6.7, from 1.8 V to 1.2 V. A degenerated pair's Gm sits near 1/R and a charge-pump loop filter has no headroom at 1.2 V, so tuning moves from Gm to binary MIM arrays and the tuning loop becomes digital. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics, timing, logic, layout and curves.
 
 ## 1 Block diagram
 
@@ -23,7 +23,61 @@ The ladder, the master and the logic are connected as shown below.
 
 After `en` rises the filter runs at the reset code 14. A rising `start` turns on the master and the comparator, waits 64 clock cycles, and resolves the code from bit 4 down. Each trial skips 2 oscillator periods and counts 16 MHz cycles over the next 16. A bit is kept while the count is below the target of 131, because the master is still fast. After bit 0 `done` rises and `osc_en` falls, which turns off the master and the comparator. A watchdog of 320 cycles per trial returns the code to 14 and keeps `done` low.
 
-## 2 Blocks
+## 2 Results
+
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b50f3eb (`signoff run` of signoff/faithcutoff.toml and signoff/core.toml), except the master rows at ss_hot, whose bench stopped in that run with a transient too short at code 31 and which come from a `signoff sim` run of the master bench at ss_hot after its transients went back to 9 us. Every bench that holds the core simulates its extraction (C only, fingers merged) and is marked extracted. The other benches run on the schematic with junction areas and estimated wire loads, and the model rows come from the real-number model. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
+
+The table gives each row's figure at every corner and the netlist it comes from.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| calibration code (system) | 0 to 31 | 12 | 5 | 2 | 26 | extracted core | done at every corner |
+| edge, MHz (system, AC at the code found) | 2.448 to 2.652 | 2.568 | 2.551 | 2.594 | 2.503 | extracted core | met |
+| edge error against 2.55 MHz, % (system) | printed | +0.72 | +0.04 | +1.72 | -1.84 | extracted core | within the 2 percent aim |
+| attenuation at 5 MHz, dB (system) | at least 30 | 48.93 | 48.39 | 48.25 | 49.76 | extracted core | met |
+| ripple, dB (system) | at most 0.3 | 0.251 | 0.330 | 0.281 | 0.226 | extracted core | missed at ss_cold, open (own row) |
+| HD3 at 1 MHz, 100 mV peak, dBc (system) | at most -40 | -52.38 | -50.35 | -52.52 | -51.93 | extracted core | met |
+| calibration time, us (system) | at most 70 | 49.78 | 52.59 | 54.59 | 48.71 | extracted core | met |
+| supply current after calibration, mA (system) | at most 0.65 at tt | 0.366 | 0.320 | 0.342 | 0.393 | extracted core | met |
+| output noise 10 kHz to 2.55 MHz at 70 C, uVrms (noise, from .noise) | at most 200 | 105.5 | 109.8 | 109.8 | 101.1 | extracted core | met |
+| tuning span, edge at code 0 over code 31 (span) | at least 1.667 | 1.820 | no value | 1.839 | 1.789 | extracted core | missed at ss_cold, open |
+| model edge against the transistor edge, % (model) | -3 to +3 | -0.15 | -0.68 | -0.94 | +0.67 | model and extracted core | met |
+| CMFB phase margin, worst of V1 and X2 at codes 0 and 31, deg (cmfb) | at least 60 | 67.3 | 68.1 | 69.9 | 65.1 | schematic | met |
+| master start-up, worst of codes 0, 14 and 31, us (master) | at most 3 | 0.87 | 1.04 | 1.39 | 0.61 | extracted core | met |
+| master common-mode loops, worst phase margin, deg (master) | at least 60 | 77.7 | 78.4 | 78.7 | 73.6 | schematic core | met (own row) |
+| booster loop phase margin, deg (master) | at least 60 | 70.8 | 71.3 | 71.9 | 69.6 | schematic core | met (own row) |
+| master node common mode from vcm, worst, mV (master) | at most 15 | 7.49 | 20.03 | 13.59 | 5.58 | extracted core | missed at ss_cold, open (own row) |
+| unit DC gain G r_out, dB (unit) | at least 60 | 66.9 | 68.1 | 64.3 | 68.5 | schematic | met (own row) |
+| unit DC gain at -10 and 70 C, 1.14 and 1.26 V, worst, dB (unit) | at least 60 | 63.1 | 64.3 | 64.3 | 60.2 | schematic | met (own row) |
+| vcm, V (bias) | 0.56 to 0.65 | 0.599 | 0.569 | 0.569 | 0.629 | schematic | met (own row) |
+| comparator duty, % (comparator) | 40 to 60 | 51.1 | 51.1 | 50.8 | 51.4 | schematic | met (own row) |
+
+The rows with mismatch are run at tt with 30 fixed-seed samples. The offset row gives a sigma of 3.22 mV against at most 6 mV, with the extracted core inside the ladder. The mismatch row gives a master-to-section sigma/mean of 0.64 percent against at most 1.0 percent, on the extracted core. The stretch goal of 0.5 percent is missed. The logic rows run once: the logic bench failed none of its 1,075 checks, the reset test left no output unknown on the RTL or the routed netlist, and the routed logic has no violation, 48.92 ns of setup slack at the slow corner and 0.093 ns of hold slack at the fast corner with a 5 percent derate. The sign-off command labels every row of this configuration 'on the schematic', because the blocks around the core are not drawn.
+
+At ss_cold Newton finds no operating point for the system and model benches' AC and tone runs at code 5, so those runs take ngspice's transient fallback and say so in their logs (failure note on the AC operating point of the ladder). Every other AC, tone and noise run solves its operating point by Newton from a settled state.
+
+Further figures at tt, from the same run, are listed below.
+
+| Figure | Value | Bench | Netlist |
+|---|---|---|---|
+| unit G | 49.3 uS | model | schematic |
+| master frequency at codes 0, 14, 31 | 2.559, 1.928, 1.464 MHz | master | extracted core |
+| master amplitude at code 14 | 167 mV peak differential (152 to 182 over the corners) | master | extracted core |
+| on-resistance of the largest shunt and series switch | 12.2 and 95.8 ohm (14.9 and 183.0 ohm at ss_hot) | span | schematic device |
+| calibration transient | 39,824 timepoints, 1 attempt (39,824 to 40,849 over the corners) | system | extracted core |
+
+The planted faults are listed below with what catches them.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| msb_unit_size | bit 4 of the shunt array drawn with the unit capacitor of bit 0 | tuning_span, which already fails at ss_cold without it, so the faults check lists it as open |
+| l4_lead_length | the C_L4 lead resistors 5 um long for 0.5 um | model_edge, 26.8 to 28.8 percent at the four corners |
+| trims swapped (signoff/core.toml) | the trims of C1 and C_L2 swapped in the layout script | LVS of the core |
+| count_watchdog | the watchdog left out of the count state | logic_bench, 16 failed checks |
+
+The items still open are listed with their reasons in signoff/pending: the ripple and the tuning span at ss_cold with the drawn core, the span fault that waits on that row, the master node B common mode at ss_cold, and two crossed corners. The last line of the faithcutoff run is therefore SIGNOFF OPEN, and the core's is SIGNOFF PASS.
+
+## 3 Blocks
 
 Each block is one hand-written SPICE subcircuit in cells/, and the logic is SystemVerilog in rtl/. The table lists them.
 
@@ -42,6 +96,9 @@ Each block is one hand-written SPICE subcircuit in cells/, and the logic is Syst
 | faithcutoff | cells/faithcutoff.spice | top level, logic through d_cosim, code lines through sg13g2 buffers |
 | core layout | scripts/core_layout.py | klayout.db script with the kit's PCells, writes build/gds/core.gds |
 | simulated netlist | scripts/merge_fingers.py | the core's extraction with each device's fingers merged back into one instance |
+| model | model/*.sv | real-number SystemVerilog model of the ladder and the master, node equations |
+| logic testbenches | tb/tb_tune_fsm.sv, tb/tb_reset.sv | self-checking state-machine bench, reset test |
+| logic flow | flow/ | stock OpenROAD flow settings and script for tune_fsm |
 
 The ports of the top level are listed below.
 
@@ -58,100 +115,26 @@ The ports of the top level are listed below.
 | vcm | out | common-mode reference |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
-## 3 Results
+## 4 Model
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit 8d6e2b6), that is `signoff run` of signoff/faithcutoff.toml and signoff/core.toml. Every bench that holds the core simulates the core's extraction (C only, fingers merged), so its figures are marked extracted. The other benches run on the schematic with junction areas and estimated wire loads. The model's figures come from single `signoff sim` runs of its bench and are given in section 8. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
+The real-number model in model/ is SystemVerilog for Icarus (`iverilog -g2012`), one block a file, written as node equations integrated by a fourth-order Runge-Kutta method with a fixed step (2 ns for the ladder in the bench, 1 ns for the master). The ladder model (ladder_model.sv) holds the 11 units of unit_model.sv (transconductance and phase at the edge, output and input conductance, and the transfer curve of a DC sweep), the seven arrays of cap_array_model.sv (capacitance and loss per code), the C_L2 and C_L4 lead resistors, the 2 kohm source and the output load. The master model (master_model.sv) holds two integrators on C_A and C_B and an energy limiter. Its period follows the array capacitance between codes 0, 14 and 31, where its frequency and amplitude are the master's on the extracted core. Both read their parameters from the file named by `+model_params=PATH`, through model_params.sv.
 
-The table gives each row's figure at every corner and the netlist it comes from.
+The command bench `model` (benches/model.py) makes every parameter at the corner through the sign-off header and netlist. It runs the master on the extracted core at codes 0, 14 and 31 (2.5 us each, started near the final amplitude by .ic, code 14 from 20 mV for the start-up time), one AC run of the unit with a DC sweep, one AC run per array over all codes, and the phase-lead resistors. The code under test is the one that rtl/tune_fsm.sv finds on the master model in Icarus. At that code one AC run of the extracted core gives C1, C_L2, the section units' transadmittance and the X2 node's conductance, because the drawn arrays and units differ from the schematic ones (failure note on the model edge against the drawn core). The bench then compares the model's edge, from the DFT of its response to a 10 ns Gaussian pulse, with the transistor ladder's AC edge at the same code, and prints the model's HD3 for the 1 MHz, 100 mV peak tone.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| calibration code (system) | 0 to 31 | 12 | 5 | 2 | 26 | extracted core | done at every corner |
-| edge, MHz (system, AC at the code found) | 2.448 to 2.652 | 2.574 | 2.553 | 2.597 | 2.509 | extracted core | met |
-| edge error against 2.55 MHz, % (system) | printed | +0.96 | +0.11 | +1.84 | -1.61 | extracted core | within the 2 percent aim |
-| attenuation at 5 MHz, dB (system) | at least 30 | 48.88 | 48.34 | 48.21 | 49.68 | extracted core | met |
-| ripple, dB (system) | at most 0.3 | 0.252 | 0.338 | 0.284 | 0.227 | extracted core | missed at ss_cold, open (own row) |
-| HD3 at 1 MHz, 100 mV peak, dBc (system) | at most -40 | -52.45 | -50.60 | -52.36 | -52.09 | extracted core | met |
-| calibration time, us (system) | at most 70 | 49.65 | 52.46 | 54.53 | 48.59 | extracted core | met |
-| supply current after calibration, mA (system) | at most 0.65 at tt | 0.367 | 0.320 | 0.341 | 0.394 | extracted core | met |
-| output noise 10 kHz to 2.55 MHz at 70 C, uVrms (noise, from .noise) | at most 200 | 105.9 | 110.1 | 110.1 | 102.3 | extracted core | met |
-| tuning span, edge at code 0 over code 31 (span) | at least 1.667 | 1.819 | no value | 1.838 | 1.788 | extracted core | missed at ss_cold, open |
-| CMFB phase margin, worst of V1 and X2 at codes 0 and 31, deg (cmfb) | at least 60 | 67.3 | 68.1 | 70.1 | 65.1 | schematic | met |
-| master start-up, worst of codes 0 and 31, us (master) | at most 3 | 1.12 | 1.35 | 1.40 | 0.90 | extracted core | met |
-| master common-mode loops, worst phase margin, deg (master) | at least 60 | 77.5 | 78.3 | 78.7 | 73.4 | schematic core | met (own row) |
-| booster loop phase margin, deg (master) | at least 60 | 70.8 | 71.4 | 72.0 | 69.6 | schematic core | met (own row) |
-| master node common mode from vcm, worst, mV (master) | at most 15 | 10.4 | 22.98 | 11.45 | 8.64 | extracted core | missed at ss_cold, open (own row) |
-| unit DC gain G r_out, dB (unit) | at least 60 | 66.6 | 67.6 | 62.9 | 68.7 | schematic | met (own row) |
-| unit DC gain at -10 and 70 C, 1.14 and 1.26 V, worst, dB (unit) | at least 60 | 62.4 | 62.9 | 62.9 | 60.2 | schematic | met (own row) |
-| vcm, V (bias) | 0.56 to 0.65 | 0.599 | 0.569 | 0.569 | 0.629 | schematic | met (own row) |
-| comparator duty, % (comparator) | 40 to 60 | 51.1 | 51.1 | 50.8 | 51.4 | schematic | met (own row) |
+The table gives the figures of the model bench at each corner in the CI run named in section 2, beside system.hd3_dbc of the same run.
 
-The rows with mismatch are run at tt with 30 fixed-seed samples. The offset row gives a sigma of 3.23 mV against at most 6 mV, with the extracted core inside the ladder. The mismatch row gives a master-to-section sigma/mean of 0.62 percent against at most 1.0 percent, on the extracted core. The stretch goal of 0.5 percent is missed. The sign-off command labels every row of this configuration 'on the schematic', because the blocks around the core are not drawn.
+| Corner | Code | Transistor edge, MHz | Model edge, MHz | edge_error_pct (limit +-3) | Model HD3, dBc | system.hd3_dbc, dBc |
+|---|---|---|---|---|---|---|
+| tt | 13 | 2.5210 | 2.5173 | -0.15 | -55.58 | -52.38 |
+| ss_cold | 5 | 2.5511 | 2.5338 | -0.68 | -53.92 | -50.35 |
+| ss_hot | 2 | 2.5938 | 2.5696 | -0.94 | -56.07 | -52.52 |
+| ff_cold | 26 | 2.5030 | 2.5197 | +0.67 | -54.58 | -51.93 |
 
-Further figures at tt, from the same run, are listed below.
+The model's HD3 lies 2.7 to 3.6 dB below the transistor ladder's. The model holds no nonlinearity but the units' transfer curves. One bench run took 68.3 s of CPU time at tt in a separate run. The model's own edge moves by less than 0.05 percent when the step is halved (records, step_check.csv). The planted fault for the model (tests/faults/l4_lead_length.patch, the C_L4 lead resistors ten times too long) gave edge errors of 26.8 to 28.8 percent at the four corners in a faults check, and is caught by model_edge.
 
-| Figure | Value | Bench | Netlist |
-|---|---|---|---|
-| unit G | 49.4 uS | unit | schematic |
-| master frequency at codes 0, 14, 31 | 2.565, 1.932, 1.467 MHz | master | extracted core |
-| master counts at codes 0, 14, 31 | 99.81, 132.50, 174.49 | master | extracted core |
-| master amplitude at code 14 | 168 mV peak differential (153 to 183 over the corners) | master | extracted core |
-| on-resistance of the largest shunt and series switch | 12.2 and 95.8 ohm (14.9 and 183.0 ohm at ss_hot) | span | schematic device |
-| comparator delay and hysteresis | 22.4 ns, 5.8 mV | comparator | schematic |
-| calibration transient | 39,810 timepoints, 1 attempt (39,759 to 40,868 over the corners) | system | extracted core |
+The records (code sweep, two tones and calibration under master mismatch) are made by `make records` and are committed in doc/records with their own README.
 
-The planted circuit fault (bit 4 of the shunt array drawn with the unit capacitor of bit 0) aims at the tuning span row. The faults check could not judge it, because the tuning span row already fails at ss_cold without the fault. It is on the open list until that row holds again. The planted layout fault (the trims of C1 and C_L2 swapped in the layout script) fails LVS of the core.
-
-The items still open are listed with their reasons in signoff/pending. They are the ripple and tuning span at ss_cold with the drawn core, the master node B common mode at ss_cold, and two crossed corners. The last line of the faithcutoff run is therefore SIGNOFF OPEN.
-
-## 4 Layout
-
-The core is drawn by scripts/core_layout.py with the kit's PCells and explicit wires. The four arrays (C1, C_L2, C_A and C_B) are built of equal unit capacitors of each array's own size and are placed point-symmetric about one centre in the column pattern c1 ca cl2 cb cb cl2 ca c1, inside a ring of dummy units tied to vss. The seven units and four CMFB amplifiers stand in two tiers of one row, master and section interleaved, with a dummy device at each end. The extracted wiring of each array node, the wiring inside the units included, is taken off that array's fixed part, so the extracted master at code 14 lies within 0.1 percent of the schematic with estimated loads.
-
-The figures of the drawn core are listed below.
-
-| Figure | Value |
-|---|---|
-| size | 1077.7 x 314.8 um |
-| DRC (KLayout, the kit's deck) | no violation |
-| LVS (Magic and netgen) | 554 devices and 23 ports match |
-| wiring capacitance | 10.34 pF in 3,206 capacitors |
-| master at code 14, extracted (core row) | 1.932 MHz at tt, 1.555 at ss_hot, 2.420 at ff_cold (own limits 1.406 to 2.581) |
-| devices simulated | 176 transistors (674 fingers merged), 476 MIM units of which 124 are dummies |
-
-![core layout](doc/core_layout.png)
-
-## 5 Use
-
-The main job is a whole-circuit calibration at the typical corner. It builds the co-simulation library, draws and extracts the core, runs the calibration transient with every analog block as transistors, then runs the filter in AC and with a 1 MHz tone at the code found, and prints the code, `done`, the calibration time, the supply current, the edge and its error, the attenuation at 5 MHz, the ripple and HD3:
-
-```
-make calibrate
-```
-
-The core alone is drawn with `make layout` (build/gds/core.gds) and extracted for simulation with `make sim-netlist`. The project's own tests (measurement code, the finger merge, the co-simulated logic) run with:
-
-```
-make test
-```
-
-Sign-off of every configuration in signoff/ runs with `make signoff`, and CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, draws and extracts the core, and then runs `signoff run` on each configuration. One run of `.ci/run` on a clean clone of commit 8d6e2b6 took 1,145 s of wall time on 8 cores and 127.1 minutes of CPU time. A second run, of the commit that added these figures, gave the same figures in 1,216 s and 137.2 CPU minutes, so a 2-core machine needs about 70 minutes.
-
-## 6 Tools
-
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Magic, netgen, KLayout with its Python module ($PYTHON_EXE), Python 3 with NumPy and pytest, and the IHP SG13G2 kit in $PDK_ROOT. `signoff` judges the project and is not part of it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, with its reason.
-
-## 7 Notes on the simulations
-
-The ladder's operating point does not converge by gmin or source stepping from power-up. The span bench settles each code by a 20 us power-up transient and solves the operating point by Newton from that state, the offset bench takes its figure from the settled transient, and the mismatch bench starts every analysis from a 20 us transient and checks that the master had stopped drifting. The sign-off run notes that transient as the fallback for the mismatch bench.
-
-The calibration transient runs ngspice's default truncation tolerance for circuits with XSPICE devices. The clk pin carries no estimated wire capacitor, because in the calibration it reaches only the co-simulated logic, and a 20 fF load behind the 100 ohm source made every clock edge stiff (72,683 timepoints at tt against 43,920 without it). The clock has 4 ns edges. A calibration that stops with 'timestep too small' is repeated on a shifted time grid, and the system bench prints the number of attempts.
-
-The master's loop margins (its common-mode loops and a section unit's booster) are taken in copies of the schematic core, because the extracted core is one flat netlist with no instance to open. Every other master figure comes from the extracted core.
-
-The master settles at 150 to 185 mV peak differential over the corners. The target count of 131 comes from the extracted master at tt: its counts at codes 12, 13 and 14 are 128.19, 130.42 and 132.50, the ladder's edge crosses 2.55 MHz at code 12.5, and the target is the count there plus half a code step and half a count.
-
-## 8 Logic
+## 5 Logic
 
 The state machine tune_fsm is checked by a self-checking testbench, a reset test and the stock OpenROAD flow of the kit. Each is a command bench of signoff/faithcutoff.toml that runs once, because no process corner bears on it, and the flow bench times the routed block at the Liberty slow and fast corners itself. `make flow` runs flow/run.sh, which takes rtl/tune_fsm.sv through the flow in $FLOW_HOME (platform ihp-sg13g2) into build/flow. CI runs it ahead of sign-off, because the reset test and the flow bench read its routed netlist, parasitics and reports. The tools are Icarus Verilog 13, Yosys with its slang front end, OpenROAD and OpenSTA.
 
@@ -172,7 +155,7 @@ The logic bench (tb/tb_tune_fsm.sv) compiles rtl/tune_fsm.sv from the project ro
 
 The reset test (tb/tb_reset.sv) runs the RTL and the routed netlist with the kit's sg13g2 cell models. Every output bit is unknown before reset, reset is asserted with the clock running, and each bit that is unknown or off its reset value (code 14, done and osc_en low) is counted, during reset and after its release. The planted logic fault (tests/faults/count_watchdog.patch) leaves the watchdog out of the count state, and the logic bench fails on it in 16 checks.
 
-The figures below come from `signoff sim` runs of the logic, reset and flow benches at tt, and from one `make flow` run on 2 cores.
+The figures below come from the logic, reset and flow benches of the CI run named in section 2, and from one `make flow` run on 2 cores for the run time.
 
 | Figure | Value | Bench |
 |---|---|---|
@@ -185,24 +168,58 @@ The figures below come from `signoff sim` runs of the logic, reset and flow benc
 | cell area | 5,597.2 um2 in 354 cells, on a 150 x 150 um block | flow |
 | power | 58.1 uW at the typical Liberty (1.20 V, 25 C), 16 MHz clock, inputs toggling 0.1 times a cycle | flow |
 | flow run time | 74 s of wall time and 1.6 CPU minutes | make flow |
-| logic bench run time | 49 s, mostly the master's block runs | logic |
 
-## 9 Model
+## 6 Use
 
-The real-number model in model/ is SystemVerilog for Icarus (`iverilog -g2012`), one block a file, written as node equations integrated by a fourth-order Runge-Kutta method with a fixed step (2 ns for the ladder in the bench, 1 ns for the master). The ladder model (ladder_model.sv) holds the 11 units of unit_model.sv (transconductance and phase at the edge, output and input conductance, and the transfer curve of a DC sweep), the seven arrays of cap_array_model.sv (capacitance and loss per code), the C_L2 and C_L4 lead resistors, the 2 kohm source and the output load. The master model (master_model.sv) holds two integrators on C_A and C_B and an energy limiter. Its period follows the array capacitance between codes 0, 14 and 31, where its frequency and amplitude are the master's on the extracted core. Both read their parameters from the file named by `+model_params=PATH`, through model_params.sv.
+The main job is a whole-circuit calibration at the typical corner. It builds the co-simulation library, draws and extracts the core, runs the calibration transient with every analog block as transistors, then runs the filter in AC and with a 1 MHz tone at the code found, and prints the code, `done`, the calibration time, the supply current, the edge and its error, the attenuation at 5 MHz, the ripple and HD3:
 
-The command bench `model` (benches/model.py) makes every parameter at the corner through the sign-off header and netlist. It runs the master on the extracted core at codes 0, 14 and 31 (2.5 us each, started near the final amplitude by .ic, code 14 from 20 mV for the start-up time), one AC run of the unit with a DC sweep, one AC run per array over all codes, and the phase-lead resistors. The code under test is the one that rtl/tune_fsm.sv finds on the master model in Icarus. At that code one AC run of the extracted core gives C1, C_L2, the section units' transadmittance and the X2 node's conductance, because the drawn arrays and units differ from the schematic ones (failure note on the model edge against the drawn core). The bench then compares the model's edge, from the DFT of its response to a 10 ns Gaussian pulse, with the transistor ladder's AC edge at the same code, and prints the model's HD3 for the 1 MHz, 100 mV peak tone.
+```
+make calibrate
+```
 
-The table gives the figures of the bench at each corner, from runs of `signoff sim signoff/faithcutoff.toml model --corner C`, beside system.hd3_dbc of the CI run.
+The other targets are listed below.
 
-| Corner | Code | Transistor edge, MHz | Model edge, MHz | edge_error_pct (limit +-3) | Model HD3, dBc | system.hd3_dbc, dBc |
-|---|---|---|---|---|---|---|
-| tt | 13 | 2.5272 | 2.5207 | -0.26 | -55.67 | -52.45 |
-| ss_cold | 5 | 2.5528 | 2.5372 | -0.61 | -54.03 | -50.60 |
-| ss_hot | 2 | 2.5970 | 2.5706 | -1.02 | -56.16 | -52.36 |
-| ff_cold | 26 | 2.5089 | 2.5240 | +0.60 | -54.69 | -52.09 |
+| Target | Action |
+|---|---|
+| make layout | draws the core into build/gds/core.gds |
+| make sim-netlist | extracts the core and merges its fingers for simulation |
+| make flow | runs the stock OpenROAD flow on tune_fsm into build/flow |
+| make test | runs the project's own tests (measurements, finger merge, model, logic readers, co-simulated logic) |
+| make signoff | runs `signoff run` on every configuration in signoff/ |
+| make records | runs the model bench at every corner and writes the model records into doc/records |
+| make plots | draws the datasheet curves into doc/plots from the last sign-off run and the records |
+| make layout-picture | draws doc/core_layout.png |
 
-The model's HD3 lies 2.6 to 3.8 dB below the transistor ladder's. The model holds no nonlinearity but the units' transfer curves. One bench run took 68.3 s of CPU time at tt. The model's own edge moves by less than 0.05 percent when the step is halved (records, step_check.csv). The planted fault for the model (tests/faults/l4_lead_length.patch, the C_L4 lead resistors ten times too long) gave an edge error of 26.9 percent at tt (transistor edge 1.987 MHz).
+CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, runs the flow, draws and extracts the core, and then runs `signoff run` on each configuration. CI_TIMES
 
-The records (code sweep, two tones and calibration under master mismatch) are made by `make records` and are committed in doc/records with their own README.
+## 7 Tools
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with its XSPICE code models and the vlnggen script, Verilator, Icarus Verilog 13, Yosys with its slang front end, OpenROAD, OpenSTA and the OpenROAD flow scripts in $FLOW_HOME, Magic, netgen, KLayout with its Python module ($PYTHON_EXE), Python 3 with NumPy and pytest (and matplotlib for `make plots`), and the IHP SG13G2 kit in $PDK_ROOT. `signoff` judges the project and is not part of it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, with its reason.
+
+## 8 Layout
+
+The core is drawn by scripts/core_layout.py with the kit's PCells and explicit wires. The four arrays (C1, C_L2, C_A and C_B) are built of equal unit capacitors of each array's own size and are placed point-symmetric about one centre in the column pattern c1 ca cl2 cb cb cl2 ca c1, inside a ring of dummy units tied to vss. The seven units and four CMFB amplifiers stand in two tiers of one row, master and section interleaved, with a dummy device at each end. The extracted wiring of each array node, the wiring inside the units included, is taken off that array's fixed part, so the extracted master at code 14 lies within 0.1 percent of the schematic with estimated loads.
+
+The figures of the drawn core are listed below.
+
+| Figure | Value |
+|---|---|
+| size | 1077.7 x 314.8 um |
+| DRC (KLayout, the kit's deck) | no violation |
+| LVS (Magic and netgen) | 554 devices and 23 ports match |
+| wiring capacitance | 10.34 pF in 3,206 capacitors |
+| master at code 14, extracted (core row) | 1.932 MHz at tt, 1.555 at ss_hot, 2.420 at ff_cold (own limits 1.406 to 2.581) |
+| devices simulated | 176 transistors (674 fingers merged), 476 MIM units of which 124 are dummies |
+
+![core layout](doc/core_layout.png)
+
+## 9 Notes on the simulations
+
+The ladder's operating point does not converge by gmin or source stepping from power-up. The system, noise, model and span benches settle each code by a 20 us power-up transient and solve the operating point by Newton from that state, the span bench never takes the transient fallback, the offset bench takes its figure from the settled transient, and the mismatch bench starts every analysis from a 20 us transient and checks that the master had stopped drifting. The sign-off run notes that transient as the fallback for the mismatch bench.
+
+The calibration transient runs ngspice's default truncation tolerance for circuits with XSPICE devices. The clk pin carries no estimated wire capacitor, because in the calibration it reaches only the co-simulated logic, and a 20 fF load behind the 100 ohm source made every clock edge stiff (72,683 timepoints at tt against 43,920 without it). The clock has 4 ns edges. A calibration that stops with 'timestep too small' is repeated on a shifted time grid, and the system bench prints the number of attempts.
+
+The master's loop margins (its common-mode loops and a section unit's booster) are taken in copies of the schematic core, because the extracted core is one flat netlist with no instance to open. Every other master figure comes from the extracted core.
+
+The master settles at 150 to 185 mV peak differential over the corners. The target count of 131 comes from the extracted master at tt: its counts at codes 12, 13 and 14 are 128.19, 130.42 and 132.50, the ladder's edge crosses 2.55 MHz at code 12.5, and the target is the count there plus half a code step and half a count.
 
