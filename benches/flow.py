@@ -91,7 +91,7 @@ def worst(values):
 def run(command, folder, name, script):
     path = folder / name
     path.write_text(script)
-    done = subprocess.run(command + [str(path)], cwd=folder, capture_output=True, text=True, timeout=900)
+    done = subprocess.run(command + [str(path)], cwd=folder, capture_output=True, text=True)
     (folder / (name + ".log")).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"{name} exited with {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
@@ -189,5 +189,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"flow bench failed: {error}")

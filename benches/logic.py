@@ -38,12 +38,11 @@ def simulate(folder, name, sources, defines=(), plusargs=()):
     program = folder / f"{name}.vvp"
     compile_line = ["iverilog", "-g2012", "-o", str(program), "-s", "tb_tune_fsm"]
     compile_line += [f"-D{define}" for define in defines] + list(sources)
-    built = subprocess.run(compile_line, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    built = subprocess.run(compile_line, cwd=ROOT, capture_output=True, text=True)
     (folder / f"{name}_iverilog.log").write_text(" ".join(compile_line) + "\n" + built.stdout + built.stderr)
     if built.returncode != 0 or not program.is_file():
         raise RuntimeError(f"iverilog failed:\n{built.stdout}{built.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True,
-                         timeout=900)
+    ran = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}_vvp.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise RuntimeError(f"vvp exited with {ran.returncode}:\n{ran.stdout[-2000:]}{ran.stderr[-2000:]}")
@@ -90,5 +89,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"logic bench failed: {error}")

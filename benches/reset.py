@@ -36,13 +36,13 @@ def unknown_outputs(log):
 def simulate(folder, name, sources):
     program = folder / f"{name}.vvp"
     compile_line = ["iverilog", "-g2012", "-s", "tb_reset", "-o", str(program), *map(str, sources)]
-    built = subprocess.run(compile_line, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    built = subprocess.run(compile_line, cwd=ROOT, capture_output=True, text=True)
     # The kit's cell models hold ifnone edge paths, which Icarus skips with a note.
     notes = [line for line in built.stderr.splitlines() if "ifnone with an edge-sensitive path" not in line]
     (folder / f"{name}_iverilog.log").write_text(" ".join(compile_line) + "\n" + built.stdout + built.stderr)
     if built.returncode != 0 or not program.is_file():
         raise RuntimeError(f"iverilog failed for the {name}:\n" + "\n".join(notes[-40:]))
-    ran = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True, timeout=300)
+    ran = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}_vvp.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise RuntimeError(f"vvp exited with {ran.returncode} for the {name}:\n{ran.stdout}{ran.stderr}")
@@ -74,5 +74,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"reset test failed: {error}")

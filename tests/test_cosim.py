@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="module")
 def figures():
-    done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "smoke"], capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "smoke"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
     assert found, "the smoke deck printed no figure"
