@@ -49,7 +49,7 @@ vosc oscg 0 pwl(0 0 {ENABLE_US}u 0 {ENABLE_US}u 0 {ENABLE_US + 0.001}u {vdd})
 rosc oscg osc_en 100
 {core_line()}
 .save v(ap) v(an) v(vcm) v(xcore.bp) v(xcore.bn)
-.tran 1n {STOP_US}u 0 2n
+.tran 1n {STOP_US}u 0 3n
 .control
 set num_threads=1
 set wr_singlescale

@@ -147,18 +147,18 @@ def solved(header, netlist, folder, vdd, code, name, analysis, control, settled=
     state comes first. Where it fails the fallback is taken if allowed, and said so.
     """
     settled = settled or settle(header, netlist, folder, vdd, code)
-    tries = [(settled, "0 0")]
+    tries = [settled]
     if not fallback:
         # Only leakage holds the idle master's inner nodes, and at ss_cold 20 us leaves
-        # them up to 0.1 V off: free them and allow gmin and source stepping.
-        tries.append(([(node, level) for node, level in settled if not IDLE_MASTER.search(node)], "1 1"))
-    for nodesets, stepping in tries:
+        # them up to 0.1 V off: free them for a second Newton run.
+        tries.append([(node, level) for node, level in settled if not IDLE_MASTER.search(node)])
+    for nodesets in tries:
         deck = "\n".join(f".nodeset {node}={level}" for node, level in nodesets) + f"""
 {analysis}
 .control
 set num_threads=1
-* Newton, gmin and source stepping as told, no transient operating point
-optran 1 {stepping} 0 1u 0
+* Newton alone, no stepping and no transient operating point
+optran 1 0 0 0 1u 0
 {control}
 .endc
 """

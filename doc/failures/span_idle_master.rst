@@ -21,7 +21,7 @@ every other core node, to the transient operating point            fails
 Neither a 1 Tohm shunt on every node, nor a larger gmin, nor 1000 iterations helped.
 
 Left without nodesets, the master's inner nodes let Newton converge at once at ss_cold, but at tt and code 0 the same change sent it through gmin and source stepping to the transient operating point.
-The span bench therefore tries Newton alone from the whole settled state first, and where that fails it leaves out the nodesets of the master's units and CMFBs and allows gmin and source stepping, never the transient operating point.
+The span bench therefore tries Newton alone from the whole settled state first, and where that fails it leaves out the nodesets of the master's units and CMFBs for a second Newton run, never the transient operating point. The second run first also allowed gmin and source stepping, which cost about 75 s a code at ss_cold and converged nowhere Newton alone did not, so it runs Newton alone.
 The table gives the span bench before and after the change.
 
 ========  ============================  ============================
@@ -41,3 +41,5 @@ At ss MOS with low R and C, -10 C and 1.14 V, a crossed corner, neither try conv
 In the design the idle master would get defined levels from NMOS switches on osc_enb that pull each master unit's tail and booster outputs to vss.
 The pair, its sources and drains then sit at vss with the cascodes off, and the PMOS load nets would still need the same check.
 It changes the drawn core and was neither drawn nor simulated.
+Once the PMOS cascode gate line moved onto its weak diode (failure note on the unit gain at ff MOS, 70 C and 1.14 V), neither try converges at ss_cold at code 0 either, so the tuning span at ss_cold has no figure again.
+The system, noise and model benches share this settling and Newton run, and take the transient operating point only where Newton fails (failure note on the AC operating point of the ladder).
