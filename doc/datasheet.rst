@@ -15,7 +15,7 @@ Features:
 - drawn and extracted core (the master beside the first gyrator section), clean in DRC and LVS
 - tuning logic in SystemVerilog, through the kit's stock OpenROAD flow on sg13g2_stdcell
 
-The figures of this datasheet come from one run of the project's CI on a clean clone of commit b50f3eb, which runs every bench at the four sign-off corners, except the master rows at ss_hot, which come from one run of the master bench at ss_hot after its transients went back to 9 us. Each figure says whether it comes from a schematic, from the extracted core or from the model. Three rows are not met at ss_cold (passband ripple, tuning span and the master's node common mode) and are listed in section 6.
+The figures of this datasheet come from one run of the project's CI on a clean clone of commit ae311b6, which runs every bench at the four sign-off corners. Each figure says whether it comes from a schematic, from the extracted core or from the model. Three rows are not met at ss_cold (passband ripple, tuning span and the master's node common mode) and are listed in section 6.
 
 2 Changes from the 1.8 V design
 ===============================
@@ -256,7 +256,7 @@ The table below gives every row of the specification and the design's own rows, 
      - schematic core, master bench
    * - master node common mode from vcm while oscillating
      - at most 15 mV
-     - 20.03 mV (missed)
+     - 20.02 mV (missed)
      - ss_cold
      - extracted, master bench
    * - unit DC gain G r_out, -10 and 70 C, 1.14 and 1.26 V
@@ -296,7 +296,7 @@ The three missed rows have the causes below, each recorded with its attempts.
 
 - The ripple at ss_cold, 0.330 dB, comes mostly from the wiring inside the drawn section units (about 0.09 dB) and the bit nodes of the drawn arrays (about 0.03 dB), against units and arrays of the rest of the ladder that are not drawn yet.
 - The tuning span at ss_cold has no figure, because Newton finds no operating point at code 0 while the master's inner nodes are held only by leakage. Its last figure, before the cascode gate line change, was 1.4827, because the ripple at code 0 crosses the 0.3 dB line at 2.35 MHz.
-- The master's node B sits 20.03 mV above vcm at ss_cold, the CMFB amplifier's own error there.
+- The master's node B sits 20.02 mV above vcm at ss_cold, the CMFB amplifier's own error there.
 
 7 Power-up and calibration
 ==========================

@@ -25,7 +25,7 @@ After `en` rises the filter runs at the reset code 14. A rising `start` turns on
 
 ## 2 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b50f3eb (`signoff run` of signoff/faithcutoff.toml and signoff/core.toml), except the master rows at ss_hot, whose bench stopped in that run with a transient too short at code 31 and which come from a `signoff sim` run of the master bench at ss_hot after its transients went back to 9 us. Every bench that holds the core simulates its extraction (C only, fingers merged) and is marked extracted. The other benches run on the schematic with junction areas and estimated wire loads, and the model rows come from the real-number model. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ae311b6, that is `signoff run` of signoff/faithcutoff.toml and signoff/core.toml. Every bench that holds the core simulates its extraction (C only, fingers merged) and is marked extracted. The other benches run on the schematic with junction areas and estimated wire loads, and the model rows come from the real-number model. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
 
 The table gives each row's figure at every corner and the netlist it comes from.
 
@@ -43,10 +43,10 @@ The table gives each row's figure at every corner and the netlist it comes from.
 | tuning span, edge at code 0 over code 31 (span) | at least 1.667 | 1.820 | no value | 1.839 | 1.789 | extracted core | missed at ss_cold, open |
 | model edge against the transistor edge, % (model) | -3 to +3 | -0.15 | -0.68 | -0.94 | +0.67 | model and extracted core | met |
 | CMFB phase margin, worst of V1 and X2 at codes 0 and 31, deg (cmfb) | at least 60 | 67.3 | 68.1 | 69.9 | 65.1 | schematic | met |
-| master start-up, worst of codes 0, 14 and 31, us (master) | at most 3 | 0.87 | 1.04 | 1.39 | 0.61 | extracted core | met |
+| master start-up, worst of codes 0, 14 and 31, us (master) | at most 3 | 0.87 | 1.33 | 1.39 | 0.61 | extracted core | met |
 | master common-mode loops, worst phase margin, deg (master) | at least 60 | 77.7 | 78.4 | 78.7 | 73.6 | schematic core | met (own row) |
 | booster loop phase margin, deg (master) | at least 60 | 70.8 | 71.3 | 71.9 | 69.6 | schematic core | met (own row) |
-| master node common mode from vcm, worst, mV (master) | at most 15 | 7.49 | 20.03 | 13.59 | 5.58 | extracted core | missed at ss_cold, open (own row) |
+| master node common mode from vcm, worst, mV (master) | at most 15 | 7.49 | 20.02 | 13.59 | 5.53 | extracted core | missed at ss_cold, open (own row) |
 | unit DC gain G r_out, dB (unit) | at least 60 | 66.9 | 68.1 | 64.3 | 68.5 | schematic | met (own row) |
 | unit DC gain at -10 and 70 C, 1.14 and 1.26 V, worst, dB (unit) | at least 60 | 63.1 | 64.3 | 64.3 | 60.2 | schematic | met (own row) |
 | vcm, V (bias) | 0.56 to 0.65 | 0.599 | 0.569 | 0.569 | 0.629 | schematic | met (own row) |
@@ -190,7 +190,7 @@ The other targets are listed below.
 | make plots | draws the datasheet curves into doc/plots from the last sign-off run and the records |
 | make layout-picture | draws doc/core_layout.png |
 
-CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, runs the flow, draws and extracts the core, and then runs `signoff run` on each configuration. CI_TIMES
+CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, runs the flow, draws and extracts the core, and then runs `signoff run` on each configuration. One run of `.ci/run` on a clean clone of commit ae311b6 took 1,472 s of wall time on 8 cores and 142.1 minutes of CPU time, so a 2-core machine needs about 75 minutes.
 
 ## 7 Tools
 
