@@ -51,14 +51,19 @@ def records(name):
 
 
 # ---------------------------------------------------------------- response over corners
+def passband_gain(run, corner):
+    """Frequency and gain from the 100 kHz value, of the system bench's AC run."""
+    data = table(run / "spec/system" / corner / "response.txt", 2)
+    freq, gain = data[:, 0], data[:, 1]
+    return freq, gain - np.interp(1e5, freq, gain)
+
+
 def response(run):
     fig, axes = figure()
     for corner in CORNERS:
-        data = table(run / "spec/system" / corner / "response.txt", 2)
-        freq, gain = data[:, 0], data[:, 1]
-        reference = np.interp(1e5, freq, gain)
+        freq, gain = passband_gain(run, corner)
         code = int(printed(run / "spec/system" / corner / "command.log", "code"))
-        axes.semilogx(freq / 1e6, gain - reference, label=f"{corner}, code {code}")
+        axes.semilogx(freq / 1e6, gain, label=f"{corner}, code {code}")
     axes.set_xlim(0.1, 20)
     axes.set_ylim(-80, 5)
     axes.set_xlabel("frequency (MHz)")
@@ -69,9 +74,8 @@ def response(run):
 
     fig, axes = figure()
     for corner in CORNERS:
-        data = table(run / "spec/system" / corner / "response.txt", 2)
-        freq, gain = data[:, 0], data[:, 1]
-        axes.plot(freq / 1e6, gain - np.interp(1e5, freq, gain), label=corner)
+        freq, gain = passband_gain(run, corner)
+        axes.plot(freq / 1e6, gain, label=corner)
     axes.axhline(-0.3, color="black", linewidth=0.8, linestyle="--")
     axes.axvline(2.55, color="black", linewidth=0.8, linestyle=":")
     axes.set_xlim(0, 3.2)
