@@ -208,7 +208,7 @@ The figures of the drawn core are listed below.
 | DRC (KLayout, the kit's deck) | no violation |
 | LVS (Magic and netgen) | 554 devices and 23 ports match |
 | wiring capacitance | 10.34 pF in 3,206 capacitors |
-| master at code 14, extracted (core row) | 1.932 MHz at tt, 1.555 at ss_hot, 2.420 at ff_cold (own limits 1.406 to 2.581) |
+| master at code 14, extracted (core row) | 1.928 MHz at tt, 1.552 at ss_hot, 2.414 at ff_cold (own limits 1.406 to 2.581) |
 | devices simulated | 176 transistors (674 fingers merged), 476 MIM units of which 124 are dummies |
 
 ![core layout](doc/core_layout.png)
@@ -221,5 +221,5 @@ The calibration transient runs ngspice's default truncation tolerance for circui
 
 The master's loop margins (its common-mode loops and a section unit's booster) are taken in copies of the schematic core, because the extracted core is one flat netlist with no instance to open. Every other master figure comes from the extracted core.
 
-The master settles at 150 to 185 mV peak differential over the corners. The target count of 131 comes from the extracted master at tt: its counts at codes 12, 13 and 14 are 128.19, 130.42 and 132.50, the ladder's edge crosses 2.55 MHz at code 12.5, and the target is the count there plus half a code step and half a count.
+The master settles at 150 to 185 mV peak differential over the corners. The target count of 131 comes from the extracted master at tt: its counts at codes 12, 13 and 14 are 128.19, 130.42 and 132.50, the ladder's edge crosses 2.55 MHz at code 12.5, and the target is the count there plus half a code step and half a count. Since the PMOS cascode gate line moved onto its weak diode the count at code 14 is 132.81, and the calibration at tt still lands at code 12 with the edge 0.72 percent high.
 
