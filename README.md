@@ -190,7 +190,7 @@ The other targets are listed below.
 | make plots | draws the datasheet curves into doc/plots from the last sign-off run and the records |
 | make layout-picture | draws doc/core_layout.png |
 
-CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, runs the flow, draws and extracts the core, and then runs `signoff run` on each configuration. One run of `.ci/run` on a clean clone of commit ae311b6 took 1,472 s of wall time on 8 cores and 142.1 minutes of CPU time, so a 2-core machine needs about 75 minutes.
+CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, runs the flow, draws and extracts the core, and then runs `signoff run` on each configuration. One run of `.ci/run` on a clean clone of commit ae311b6 took 1,472 s of wall time on 8 cores and 142.1 minutes of CPU time, so a 2-core machine needs about 75 minutes. A second run, of commit 18612f1, gave the same figures in 1,500 s and 144.3 CPU minutes.
 
 ## 7 Tools
 
