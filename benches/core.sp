@@ -3,7 +3,6 @@
 * core.sp
 * Master frequency of the core at code 14
 * ============================================================================
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/bias.spice
 .include ../cells/comparator.spice
 .param vdd=1.2

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "build/flow/results/ihp-sg13g2/tune_fsm/base"
 ROUTE_LOG = ROOT / "build/flow/logs/ihp-sg13g2/tune_fsm/base/5_2_route.log"
 SDC = ROOT / "flow/constraint.sdc"
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+LIBERTY = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 
 CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",

@@ -43,7 +43,6 @@ def run_code(header, netlist, folder, vdd, code):
     body = f"""
 .include {header}
 .include {netlist}
-.include {sd.STDCELLS}
 {supplies(vdd, code)}
 vosc oscg 0 pwl(0 0 {ENABLE_US}u 0 {ENABLE_US}u 0 {ENABLE_US + 0.001}u {vdd})
 rosc oscg osc_en 100
@@ -119,7 +118,6 @@ def run_loops(header, netlist, folder, vdd, code):
     body = f"""
 .include {header}
 .include {netlist}
-.include {sd.STDCELLS}
 {loop_cells()}
 .param ka=0 kb=0 kg=0
 {supplies(vdd, code)}

@@ -3,7 +3,6 @@
 * mismatch.sp
 * Master-to-section frequency ratio of the core
 * ============================================================================
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 
 * ---------------------------------------------------------------- supplies
@@ -54,7 +53,9 @@ meas ac fsection when phase=0 fall=1
 set fsectionvalue = $&fsection
 
 * ---------------------------------------------------------------- master
-tran 1n 6.5u 0 2n
+* Rise 12 falls near 6.4 us at code 14, so 7.6 us leaves a figure for a master
+* up to 15 percent slower than nominal.
+tran 1n 7.6u 0 2n
 meas tran start_ap find v(ap) at=0
 meas tran start_an find v(an) at=0
 meas tran held_ap find v(ap) at=0.19u

@@ -104,7 +104,6 @@ def master_run(header, netlist, folder, vdd, code, start_mv):
     body = f"""
 .include {header}
 .include {netlist}
-.include {sd.STDCELLS}
 {master.supplies(vdd, code)}
 vosc osc_en 0 {vdd}
 {master.core_line()}

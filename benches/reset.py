@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = "tb/tb_reset.sv"
 NETLIST = ROOT / "build/flow/results/ihp-sg13g2/tune_fsm/base/6_final.v"
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+CELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 OUTPUT_BITS = 7
 
 

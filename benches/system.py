@@ -53,7 +53,6 @@ def calibration_deck(header, netlist, vdd, step_ns):
     return f"""
 .include {header}
 .include {netlist}
-.include {sd.STDCELLS}
 {sd.project_cells(*FILTER_CELLS, "faithcutoff")}
 .model tune_fsm_cosim d_cosim simulation="{COSIM}"
 {sources(vdd)}
@@ -105,7 +104,6 @@ def filter_deck(header, netlist, vdd, code, analysis, enable=None):
     return f"""
 .include {header}
 .include {netlist}
-.include {sd.STDCELLS}
 {sd.project_cells(*FILTER_CELLS)}
 {sources(vdd)}
 {sd.code_drivers(vdd, code)}
