@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout sim-netlist layout-picture plots flow test calibrate signoff clean model-runs records
+.PHONY: all cosim layout sim-netlist layout-picture plots flow test calibrate signoff clean model-runs records crossings
 
 all: cosim sim-netlist
 
@@ -61,6 +61,21 @@ model-runs: cosim sim-netlist
 
 records: model-runs
 	python3 scripts/model_records.py build/records doc/records
+
+# ---------------------------------------------------------------- crossings
+# The ladder at the code that the tuning logic finds on the master's block runs,
+# at ss_cold and at the two hot crossings, for the phase leads and the prototype.
+CROSSING_CORNERS := ss_cold ff_lowrc_hot ff_highrc_hot
+
+crossings: cosim sim-netlist
+	@for corner in $(CROSSING_CORNERS); do \
+	    signoff sim benches/crossings.toml ladder_ac --corner $$corner --out build/crossings/$$corner || exit 1; \
+	done
+	@{ echo "# made by make crossings (benches/ladder_ac.py), extracted core"; \
+	   head -n 1 build/crossings/ss_cold/spec/ladder_ac/ss_cold/ladder_ac.csv; \
+	   for corner in $(CROSSING_CORNERS); do tail -n 1 build/crossings/$$corner/spec/ladder_ac/$$corner/ladder_ac.csv; done; \
+	} > doc/records/crossings.csv
+	@cat doc/records/crossings.csv
 
 clean:
 	rm -rf build
