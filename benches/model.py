@@ -30,9 +30,9 @@ UNIT_SWEEP_V = 0.6
 # each fixed MIM and added back here as the design estimates it.
 G_DESIGN = 50e-6
 EDGE_HZ = 2.55e6
-PROTOTYPE_RIPPLE_DB = 0.2
-# elements of the 0.2 dB design from scripts/prototype.py, edge at 1 rad/s
-PROTOTYPE = {"C1": 1.0399, "L2": 0.9721, "C2": 0.4045, "C3": 1.8287, "L4": 1.2041, "C4": 0.1441, "C5": 1.2241}
+PROTOTYPE_RIPPLE_DB = 0.1
+# elements of the 0.1 dB design from scripts/prototype.py, edge at 1 rad/s
+PROTOTYPE = {"C1": 0.8781, "L2": 0.9864, "C2": 0.4095, "C3": 1.6865, "L4": 1.2484, "C4": 0.1427, "C5": 1.0346}
 MASTER_CNOM = 3.98e-12
 NODES = {
     # name   prototype  kind      parasitic share

@@ -2,13 +2,13 @@
 * ladder.spice
 * Fifth-order elliptic gm-C ladder, eleven units
 * ============================================================================
-* Doubly terminated elliptic prototype with 0.2 dB ripple, scaled so the gain
+* Doubly terminated elliptic prototype with 0.1 dB ripple, scaled so the gain
 * is 0.3 dB down at 2.55 MHz, G = 50 uS. Node capacitances are differential
 * equivalents at code 14, from the element values that scripts/prototype.py
-* prints for 0.2 dB.
+* prints for 0.1 dB.
 .subckt ladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an
 + vbn vbn_m vcn vcp vcm vdd vss
-.param cnom2=1.261p cnom3=5.705p cnoml4=3.763p cnom4=0.452p cnom5=3.820p
+.param cnom2=1.278p cnom3=5.263p cnoml4=3.896p cnom4=0.4453p cnom5=3.229p
 .param par2=0 par3=0.31p parl4=0.12p par4=0 par5=0.42p
 * Parasitic shares are taken off each fixed MIM. par5 includes the next
 * stage's 0.5 pF a side, so the output must be loaded by it.

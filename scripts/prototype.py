@@ -60,7 +60,7 @@ def design(ripple):
 
 
 if __name__ == "__main__":
-    ripple = float(sys.argv[1]) if len(sys.argv) > 1 else 0.2
+    ripple = float(sys.argv[1]) if len(sys.argv) > 1 else 0.1
     values, error = design(ripple)
     print(f"ripple {ripple} dB, residuals {np.round(error, 4)}")
     for name, value in zip(NAMES, values):
