@@ -210,25 +210,370 @@ def leaf(name, ports, lower, upper=()):
     return cell
 
 
+# ---------------------------------------------------------------- compact leaf helpers
+# A compact leaf stands its devices in rows with a zone of short Metal2 buses
+# between neighbouring rows. Diffusion stripes and resistor heads reach their
+# net's bus on Metal1, gates on a Metal3 stub from a contact at the end of a
+# poly bar. Buses of one net in two zones are joined by a Metal3 link, and
+# each port rises on Metal4 to the leaf's top edge.
+SLOT = 0.5      # bus pitch in a zone
+EDGE = 0.95     # row edge to the nearest bus
+OUTER = 0.6     # leaf edge to the outermost bus
+
+
+class Pin:
+    def __init__(self, x, y, side, net, kind):
+        self.x, self.y, self.side, self.net, self.kind = x, y, side, net, kind
+
+
+class Fet:
+    """A MOS of the kit's PCell. up: nets whose stripes run to the zone above."""
+
+    def __init__(self, kind, w, l, ng, d, g, s, up=(), gate="up", end="r", flip=False, align="b"):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.d, self.g, self.s = d, g, s
+        self.up, self.gate, self.end, self.flip, self.align = set(up), gate, end, flip, align
+        self.finger = round(w / ng, 3)
+        self.pitch = l + 0.38
+        self.span = ng * self.pitch + 0.3
+        self.height = self.finger
+
+    def nets(self):
+        return (self.d, self.g, self.s)
+
+    def mirrored(self, swap):
+        twin = Fet(self.kind, self.w, self.l, self.ng, swap(self.d), swap(self.g), swap(self.s),
+                   {swap(net) for net in self.up}, self.gate, "l" if self.end == "r" else "r",
+                   self.flip ^ (self.ng % 2 == 1), self.align)
+        return twin
+
+    def pins(self, x0, y0):
+        pins = []
+        for stripe in range(self.ng + 1):
+            x = x0 + 0.15 + stripe * self.pitch
+            net = self.s if (stripe % 2 == 0) != self.flip else self.d
+            if net in self.up:
+                pins.append(Pin(x, y0 + self.finger - 0.1, "up", net, "pad"))
+            else:
+                pins.append(Pin(x, y0 + 0.1, "dn", net, "pad"))
+        xg = x0 + self.span + 0.35 if self.end == "r" else x0 - 0.35
+        yg = y0 + self.finger + 0.35 if self.gate == "up" else y0 - 0.35
+        pins.append(Pin(xg, yg, self.gate, self.g, "gate"))
+        return pins
+
+    def draw(self, cell, x0, y0):
+        device = pcell(self.kind, w=um(self.finger * self.ng), l=um(self.l), ng=self.ng)
+        place(cell, device, x0, y0)
+        yb = y0 + self.finger + 0.18 if self.gate == "up" else y0 - 0.52
+        if self.end == "r":
+            rect(cell, "gatpoly", x0 + 0.34, yb, x0 + self.span + 0.55, yb + 0.34)
+        else:
+            rect(cell, "gatpoly", x0 - 0.55, yb, x0 + self.span - 0.34, yb + 0.34)
+        gate = self.pins(x0, y0)[-1]
+        rect(cell, "cont", gate.x - 0.08, gate.y - 0.08, gate.x + 0.08, gate.y + 0.08)
+        rect(cell, "metal1", gate.x - 0.13, gate.y - 0.18, gate.x + 0.13, gate.y + 0.18)
+
+
+class Seg:
+    """One rppd segment, its top head to the zone above and its bottom head below."""
+
+    def __init__(self, w, l, top, bottom):
+        self.w, self.l, self.top, self.bottom = w, l, top, bottom
+        self.span, self.height, self.align = w, l, "b"
+
+    def nets(self):
+        return (self.top, self.bottom)
+
+    def mirrored(self, swap):
+        return Seg(self.w, self.l, swap(self.top), swap(self.bottom))
+
+    def pins(self, x0, y0):
+        x = x0 + self.w / 2
+        return [Pin(x, y0 + self.l + 0.28, "up", self.top, "head"), Pin(x, y0 - 0.28, "dn", self.bottom, "head")]
+
+    def draw(self, cell, x0, y0):
+        place(cell, pcell("rppd", w=um(self.w), l=um(self.l), b=0), x0, y0)
+
+
+class Chain:
+    """Series rppd segments side by side, neighbours joined head to head on Metal1."""
+    GAP = 1.0
+
+    def __init__(self, w, l, count, a, b, mids):
+        self.w, self.l, self.count, self.a, self.b, self.mids = w, l, count, a, b, list(mids)
+        self.span = count * w + (count - 1) * self.GAP
+        self.height, self.align = l, "b"
+
+    def nets(self):
+        return (self.a, self.b, *self.mids)
+
+    def mirrored(self, swap):
+        # the mirrored chain runs from its other end
+        return Chain(self.w, self.l, self.count, swap(self.b) if self.count % 2 == 0 else swap(self.a),
+                     swap(self.a) if self.count % 2 == 0 else swap(self.b), [swap(m) for m in self.mids[::-1]])
+
+    def pins(self, x0, y0):
+        last = x0 + (self.count - 1) * (self.w + self.GAP) + self.w / 2
+        pins = [Pin(x0 + self.w / 2, y0 + self.l + 0.28, "up", self.a, "head")]
+        if self.count % 2:
+            pins.append(Pin(last, y0 - 0.28, "dn", self.b, "head"))
+        else:
+            pins.append(Pin(last, y0 + self.l + 0.28, "up", self.b, "head"))
+        return pins
+
+    def draw(self, cell, x0, y0):
+        for k in range(self.count):
+            place(cell, pcell("rppd", w=um(self.w), l=um(self.l), b=0), x0 + k * (self.w + self.GAP), y0)
+        for k in range(self.count - 1):
+            xa = x0 + k * (self.w + self.GAP) + 0.02
+            xb = x0 + (k + 1) * (self.w + self.GAP) + self.w - 0.02
+            y = y0 - 0.43 if k % 2 == 0 else y0 + self.l + 0.13
+            rect(cell, "metal1", xa, y, xb, y + 0.3)
+
+
+def twin(names):
+    """Net map of one half-circuit to the other, both ways."""
+    pairs = dict(names)
+    pairs.update({b: a for a, b in names})
+    return lambda net: pairs.get(net, net)
+
+
+def halves(parts, gaps, swap=lambda net: net, middle=1.0):
+    """Places parts from the axis outward to the left, then their mirror images
+    to the right with the nets of the other half."""
+    placed, edge = [], -middle / 2
+    for part, space in zip(parts, gaps):
+        x0 = edge - part.span
+        placed.append((part, x0))
+        edge = x0 - space
+    return placed + [(part.mirrored(swap), -(x0 + part.span)) for part, x0 in placed]
+
+
+def compact(name, rows, ports, links=(), frame=None, strips=(), well=None, ties=()):
+    """rows: bottom to top, each [(part, x0)] about an axis at x = 0; ports:
+    [(net, x, zone)]; links: [(net, x, zone, zone)]; frame: (x, net, row), a
+    substrate tie under zone 0 and up both sides to the top of that row;
+    strips: zones crossed by a tie between the two sides; well: (row, net,
+    x1, x2), an NWell over that row with its tie under the top supply bus;
+    ties: [(zone, net, x)], a bus taken to a side tie."""
+    cell = layout.create_cell(name)
+    count = len(rows)
+    extent, below = {}, {}
+
+    def reach(zone, net, *xs):
+        lo, hi = extent.get((zone, net), (min(xs), max(xs)))
+        extent[(zone, net)] = (min(lo, *xs), max(hi, *xs))
+
+    for index, parts in enumerate(rows):
+        for part, x0 in parts:
+            for pin in part.pins(x0, 0.0):
+                reach(index + (pin.side == "up"), pin.net, pin.x)
+                below.setdefault((index + (pin.side == "up"), pin.net), []).append(pin.side == "up")
+    for net, x, zone_a, zone_b in links:
+        reach(zone_a, net, x)
+        reach(zone_b, net, x)
+    for net, x, zone in ports:
+        reach(zone, net, x)
+    for zone, net, x in ties:
+        reach(zone, net, x)
+    xmin = min(x0 for parts in rows for part, x0 in parts) - 1.0
+    xmax = max(x0 + part.span for parts in rows for part, x0 in parts) + 1.0
+    if frame:
+        xmin, xmax = min(xmin, -frame[0] - 0.7), max(xmax, frame[0] + 0.7)
+        reach(0, frame[1], -frame[0], frame[0])
+        for zone in strips:
+            reach(zone, "~tie", -frame[0], frame[0])
+    slots = {}
+    for zone in range(count + 1):
+        # buses of the row below lie low in the zone, those of the row above high
+        keys = sorted((key for key in extent if key[0] == zone),
+                      key=lambda key: (-sum(below.get(key, [0.5])) / len(below.get(key, [0.5])), key[1]))
+        first = [(0, frame[1])] if frame and zone == 0 else []
+        last = [(zone, well[1])] if well and zone == count else []
+        taken = [[extent[key]] for key in first]
+        for key in first:
+            slots[key] = 0
+        for key in keys:
+            if key in first or key in last:
+                continue
+            lo, hi = extent[key]
+            for i, spans in enumerate(taken):
+                if i >= len(first) and all(hi + 0.7 < a or lo - 0.7 > b for a, b in spans):
+                    spans.append((lo, hi))
+                    slots[key] = i
+                    break
+            else:
+                slots[key] = len(taken)
+                taken.append([(lo, hi)])
+        for key in last:
+            slots[key] = len(taken)
+    bus_y, row_y, y = {}, [], 0.0
+    for zone in range(count + 1):
+        low = OUTER if zone == 0 else EDGE
+        high = OUTER if zone == count else EDGE
+        depth = max([slots[key] for key in slots if key[0] == zone], default=0)
+        for key, slot in slots.items():
+            if key[0] == zone:
+                bus_y[key] = y + low + slot * SLOT
+        y += low + depth * SLOT + high
+        if zone < count:
+            row_y.append(y)
+            y += max(part.height for part, _ in rows[zone])
+    height = y
+    rects, landed = {}, {}
+
+    def keep(layer_name, net, box):
+        rects.setdefault(layer_name, []).append((net, box))
+        rect(cell, layer_name, *box)
+
+    for index, parts in enumerate(rows):
+        top = row_y[index] + max(part.height for part, _ in parts)
+        for part, x0 in parts:
+            y0 = top - part.height if part.align == "t" else row_y[index]
+            part.draw(cell, x0, y0)
+            for pin in part.pins(x0, y0):
+                yb = bus_y[(index + (pin.side == "up"), pin.net)]
+                if pin.kind == "gate":
+                    via(cell, "via1", pin.x, pin.y)
+                    keep("metal2", pin.net, (pin.x - 0.145, pin.y - 0.26, pin.x + 0.145, pin.y + 0.26))
+                    via(cell, "via2", pin.x, pin.y)
+                    keep("metal3", pin.net, (pin.x - 0.1, min(pin.y, yb) - 0.145, pin.x + 0.1, max(pin.y, yb) + 0.145))
+                    via(cell, "via2", pin.x, yb)
+                else:
+                    keep("metal1", pin.net, (pin.x - 0.13, min(pin.y, yb) - 0.145, pin.x + 0.13, max(pin.y, yb) + 0.145))
+                    # a pad close to a neighbour of its net joins it on Metal1 and shares its via
+                    near = [x for x in landed.setdefault(yb, []) if abs(pin.x - x) < 0.48]
+                    if near:
+                        keep("metal1", pin.net, (min(pin.x, near[0]) - 0.13, yb - 0.145,
+                                                 max(pin.x, near[0]) + 0.13, yb + 0.145))
+                    else:
+                        via(cell, "via1", pin.x, yb)
+                        landed[yb].append(pin.x)
+    for (zone, net), (lo, hi) in extent.items():
+        if net != "~tie":
+            keep("metal2", net, (lo - 0.145, bus_y[(zone, net)] - 0.1, hi + 0.145, bus_y[(zone, net)] + 0.1))
+    for net, x, zone_a, zone_b in links:
+        ya, yb = bus_y[(zone_a, net)], bus_y[(zone_b, net)]
+        keep("metal3", net, (x - 0.1, min(ya, yb) - 0.145, x + 0.1, max(ya, yb) + 0.145))
+        via(cell, "via2", x, ya)
+        via(cell, "via2", x, yb)
+    port_x = {}
+    for net, x, zone in ports:
+        yb = bus_y[(zone, net)]
+        for y in (yb, height):
+            via(cell, "via2", x, y)
+            via(cell, "via3", x, y)
+            keep("metal3", net, (x - 0.145, y - 0.26, x + 0.145, (height if height - yb < 1.0 else y) + 0.26))
+        keep("metal2", net, (x - 0.145, height - 0.26, x + 0.145, height + 0.26))
+        keep("metal4", net, (x - 0.1, yb - 0.145, x + 0.1, height + 0.145))
+        port_x[net] = x
+    for zone, net, x in ties:
+        via(cell, "via1", x, bus_y[(zone, net)])
+    if frame:
+        xf, net, last_row = frame
+        yt = bus_y[(0, net)]
+        ytop = row_y[last_row] + max(part.height for part, _ in rows[last_row])
+        tie(cell, -xf - 0.2, yt - 0.2, xf + 0.2, yt + 0.2, True)
+        keep("metal1", net, (-xf - 0.2, yt - 0.2, xf + 0.2, yt + 0.2))
+        for x in (-xf, xf):
+            tie(cell, x - 0.2, yt + 0.2, x + 0.2, ytop, True)
+            keep("metal1", net, (x - 0.2, yt - 0.2, x + 0.2, ytop))
+        # a tie across a zone has its contacts where no pad crosses it
+        for zone in strips:
+            ys = bus_y[(zone, "~tie")]
+            tie(cell, -xf, ys - 0.2, xf, ys + 0.2, False)
+            crossing = [box for _, box in rects["metal1"] if box[1] < ys + 0.6 and box[3] > ys - 0.6]
+            spots, x = [-xf], -xf + 1.0
+            while x < xf - 0.5:
+                if all(x + 0.31 + 0.18 <= box[0] or x - 0.31 - 0.18 >= box[2] for box in crossing) \
+                        and x - spots[-1] >= 1.0:
+                    spots.append(x)
+                x += 0.05
+            spots.append(xf)
+            if max(b - a for a, b in zip(spots, spots[1:])) > 5.0:
+                raise SystemExit(f"{name}: the tie across zone {zone} finds too few free places")
+            for x in spots[1:-1]:
+                rect(cell, "cont", x - 0.08, ys - 0.08, x + 0.08, ys + 0.08)
+                keep("metal1", net, (x - 0.13, ys - 0.18, x + 0.13, ys + 0.18))
+    if well:
+        index, net, x1, x2 = well
+        yt = bus_y[(count, net)]
+        tie(cell, x1, yt - 0.2, x2, yt + 0.2, True, well=True)
+        keep("metal1", net, (x1, yt - 0.2, x2, yt + 0.2))
+        for i in range(int((x2 - x1 - 0.4) / 1.0) + 1):
+            via(cell, "via1", x1 + 0.3 + i * 1.0, yt)
+        rect(cell, "nwell", x1 - 0.5, row_y[index] - 0.6, x2 + 0.5, yt + 0.7)
+    check_spacing(name, rects)
+    # the row expects a leaf that starts at x = 0
+    shifted = layout.create_cell(name + "_leaf")
+    place(shifted, cell, -xmin, 0)
+    shifted.port_x = {net: x - xmin for net, x in port_x.items()}
+    shifted.height, shifted.width = height, xmax - xmin
+    return shifted
+
+
+def tie(cell, x1, y1, x2, y2, contacts, well=False):
+    """A substrate or well tie, its contacts along its length if asked."""
+    rect(cell, "activ", x1, y1, x2, y2)
+    if not well:
+        rect(cell, "psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    if contacts:
+        along = x2 - x1 > y2 - y1
+        length = (x2 - x1) if along else (y2 - y1)
+        for i in range(int((length - 0.5) / 0.5) + 1):
+            if along:
+                x, y = x1 + 0.25 + 0.5 * i, (y1 + y2) / 2
+            else:
+                x, y = (x1 + x2) / 2, y1 + 0.25 + 0.5 * i
+            rect(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def check_spacing(name, rects):
+    """Stops the script where two nets' drawn wires on one metal come too close."""
+    for layer_name, items in rects.items():
+        regions = {}
+        for net, box in items:
+            regions.setdefault(net, db.Region()).insert(db.Box(*[round(v * 1000) for v in box]))
+        nets = sorted(regions)
+        for i, a in enumerate(nets):
+            grown = regions[a].merged().sized(205)
+            for b in nets[i + 1:]:
+                clash = grown & regions[b]
+                if not clash.is_empty():
+                    box = clash.bbox()
+                    raise SystemExit(f"{name}: {a} and {b} too close on {layer_name} near "
+                                     f"{box.center().x / 1000:.2f}, {box.center().y / 1000:.2f}")
+
+
 # ---------------------------------------------------------------- gm unit
-# ports in track order, the differential pairs kept apart
-GM_PORTS = ["inp", "vcmfb", "inn", "vbn", "outp", "vcp", "outn", "vdd", "vss"]
-# The tail is drawn as two halves of 15 fingers, one in each tier.
-gm = leaf("gm", GM_PORTS, [[
-    nmos(20, 1, 4, "d1", "inp", "s1"), nmos(20, 1, 4, "d2", "inn", "s2"),
-    nmos(20, 1, 4, "outn", "g1", "d1"), nmos(20, 1, 4, "outp", "g2", "d2"),
-    nmos(20, 1, 4, "g1", "d1", "s1"), nmos(20, 1, 4, "g2", "d2", "s2"),
-    nmos(30, 1, 15, "tail", "vbn", "vss"),
-]], [[
-    nmos(30, 1, 15, "tail", "vbn", "vss"),
-], [
-    pmos(0.6, 0.5, 1, "g1", "vcmfb", "a1"), pmos(0.6, 0.5, 1, "g2", "vcmfb", "a2"),
-    pmos(8, 0.5, 2, "b1", "vcmfb", "a1"), pmos(8, 0.5, 2, "b2", "vcmfb", "a2"),
-    pmos(20, 1, 4, "outn", "vcp", "b1"), pmos(20, 1, 4, "outp", "vcp", "b2"),
-], [
-    Res(1, 22, "s1", "tail"), Res(1, 22, "s2", "tail"),
-    Res(1, 20, "vdd", "a1"), Res(1, 20, "vdd", "a2"),
-]])
+# One compact leaf: each half-circuit stands as one stack over the shared
+# tail, its mirror image on the other side of the axis. Rows from the bottom:
+# the tail, the two degeneration resistors in interleaved segments, the
+# common-centroid input pair (B A B A about the axis, a dummy at each end), the
+# NMOS booster and cascode, then the PMOS cascode, load and booster load with
+# the load's resistor in four segments outside the NWell.
+HALF = twin([("d1", "d2"), ("s1", "s2"), ("g1", "g2"), ("a1", "a2"), ("b1", "b2"),
+             ("inp", "inn"), ("outn", "outp"), ("r3a", "r4a"), ("r3b", "r4b"), ("r3c", "r4c")])
+# degeneration, 22 um a side as four 5.5 um segments, the two sides alternating
+DEGENERATION = [("s1", "r1a"), ("tail", "r2c"), ("r1b", "r1a"), ("r2b", "r2c"),
+                ("r1b", "r1c"), ("r2b", "r2a"), ("tail", "r1c"), ("s2", "r2a")]
+gm = compact("gm", [
+    halves([Fet("nmos", 30, 1, 15, "tail", "vbn", "vss", up={"tail"}, gate="dn")], [1.0], middle=1.4),
+    [(Seg(1, 5.5, top, bottom), -7.5 + 2 * k) for k, (top, bottom) in enumerate(DEGENERATION)],
+    halves([Fet("nmos", 10, 1, 2, "d2", "inn", "s2", up={"d2"}, gate="dn", end="l"),
+            Fet("nmos", 10, 1, 2, "d1", "inp", "s1", up={"d1"}, gate="dn", end="l"),
+            Fet("nmos", 5, 1, 1, "vss", "vss", "vss", up={"vss"}, gate="up", end="l")], [1.0, 1.0, 1.0]),
+    halves([Fet("nmos", 20, 1, 4, "outn", "g1", "d1", up={"outn"}, gate="up", end="l"),
+            Fet("nmos", 20, 1, 4, "g1", "d1", "s1", up={"g1"}, gate="dn", end="l")], [1.0, 1.0], HALF),
+    halves([Fet("pmos", 20, 1, 4, "outn", "vcp", "b1", up={"b1"}, gate="up", end="l"),
+            Fet("pmos", 8, 0.5, 2, "b1", "vcmfb", "a1", up={"a1", "b1"}, gate="up", end="l"),
+            Fet("pmos", 0.6, 0.5, 1, "g1", "vcmfb", "a1", up={"a1"}, gate="up", end="l"),
+            Chain(1, 5, 4, "vdd", "a1", ["r3a", "r3b", "r3c"])], [1.0, 1.0, 2.0, 1.0], HALF),
+], ports=[("vdd", -19.0, 5), ("vss", 19.0, 0), ("inp", -5.5, 2), ("inn", 5.5, 2), ("outn", -3.4, 4),
+          ("outp", 3.4, 4), ("vcp", -2.2, 5), ("vcmfb", 1.6, 5), ("vbn", -1.0, 0)],
+   links=[("s1", -7.2, 2, 3), ("s2", 7.2, 2, 3), ("tail", 0.0, 1, 2)],
+   frame=(22.6, "vss", 3), strips=[3], well=(4, "vdd", -12.3, 12.3),
+   ties=[(3, "vss", -22.6), (3, "vss", 22.6)])
 
 # ---------------------------------------------------------------- CMFB amplifier
 # The 75 um replica resistor is drawn as three series segments to keep the leaf low.
