@@ -376,6 +376,12 @@ def compact(name, rows, ports, links=(), frame=None, strips=(), well=None, ties=
         reach(zone, net, x)
     for zone, net, x in ties:
         reach(zone, net, x)
+    if well:
+        reach(count, well[1], well[2], well[3])
+    # a bus at least 0.6 um between its end vias, for the Metal2 minimum area
+    for key, (lo, hi) in extent.items():
+        if hi - lo < 0.6:
+            extent[key] = ((lo + hi) / 2 - 0.3, (lo + hi) / 2 + 0.3)
     xmin = min(x0 for parts in rows for part, x0 in parts) - 1.0
     xmax = max(x0 + part.span for parts in rows for part, x0 in parts) + 1.0
     if frame:
@@ -499,7 +505,7 @@ def compact(name, rows, ports, links=(), frame=None, strips=(), well=None, ties=
         index, net, x1, x2 = well
         yt = bus_y[(count, net)]
         tie(cell, x1, yt - 0.2, x2, yt + 0.2, True, well=True)
-        keep("metal1", net, (x1, yt - 0.2, x2, yt + 0.2))
+        keep("metal1", net, (x1, yt - 0.13, x2, yt + 0.13))
         for i in range(int((x2 - x1 - 0.4) / 1.0) + 1):
             via(cell, "via1", x1 + 0.3 + i * 1.0, yt)
         rect(cell, "nwell", x1 - 0.5, row_y[index] - 0.6, x2 + 0.5, yt + 0.7)
@@ -576,20 +582,45 @@ gm = compact("gm", [
    ties=[(3, "vss", -22.6), (3, "vss", 22.6)])
 
 # ---------------------------------------------------------------- CMFB amplifier
-# The 75 um replica resistor is drawn as three series segments to keep the leaf low.
-CMFB_PORTS = ["outp", "vcm", "outn", "vcmfb", "vbn", "vdd", "vss"]
-cmfb = leaf("cmfb", CMFB_PORTS, [[
-    nmos(4, 1, 2, "ta", "vbn", "vss"),
-    nmos(1, 5, 1, "vdd", "outp", "ta"), nmos(1, 5, 1, "vcmfb", "vcm", "ta"),
-    nmos(3, 1, 1, "vcmfb", "vbn", "vss"),
-]], [[
-    nmos(4, 1, 2, "tb", "vbn", "vss"),
-    nmos(1, 5, 1, "vdd", "outn", "tb"), nmos(1, 5, 1, "vcmfb", "vcm", "tb"),
-], [
-    pmos(2.2, 0.5, 1, "vcmfb", "vcmfb", "ad"),
-], [
-    Res(1, 25, "vdd", "r1"), Res(1, 25, "r1", "r2"), Res(1, 25, "r2", "ad"),
-]])
+# Device sizes as in the amplifier's subcircuit: kind, w, l, ng, d, g, s.
+CMFB = {
+    "xt1": ("nmos", 4, 1, 2, "ta", "vbn", "vss"),
+    "xt2": ("nmos", 4, 1, 2, "tb", "vbn", "vss"),
+    "xs1": ("nmos", 1, 5, 1, "vdd", "outp", "ta"),
+    "xs2": ("nmos", 1, 5, 1, "vcmfb", "vcm", "ta"),
+    "xs3": ("nmos", 1, 5, 1, "vdd", "outn", "tb"),
+    "xs4": ("nmos", 1, 5, 1, "vcmfb", "vcm", "tb"),
+    "xf": ("nmos", 3, 1, 1, "vcmfb", "vbn", "vss"),
+    "xd": ("pmos", 2.2, 0.5, 1, "vcmfb", "vcmfb", "ad"),
+}
+CMFB_REPLICA = (1, 75, "vdd", "ad")  # w, l, ends
+REPLICA_SEGMENTS = 10
+
+
+def cmfb_fet(name, **how):
+    kind, w, l, ng, d, g, s = CMFB[name]
+    return Fet(kind, w, l, ng, d, g, s, **how)
+
+
+# Rows from the bottom: the two tails about the fixed share, the sense pairs
+# (each side's pair beside its tail), then the replica resistor in short
+# series segments beside the replica diode in its NWell.
+SIDE = twin([("ta", "tb"), ("outp", "outn")])
+fixed = cmfb_fet("xf", up={"vcmfb"}, gate="dn")
+replica_w, replica_l, replica_top, replica_bottom = CMFB_REPLICA
+replica = Chain(replica_w, round(replica_l / REPLICA_SEGMENTS / 0.005) * 0.005, REPLICA_SEGMENTS,
+                replica_top, replica_bottom, [f"rd{k}" for k in range(REPLICA_SEGMENTS - 1)])
+diode = cmfb_fet("xd", up={"ad"}, gate="dn", end="l")
+cmfb = compact("cmfb", [
+    halves([cmfb_fet("xt1", up={"ta"}, gate="dn")], [1.0], SIDE, middle=fixed.span + 2.8) + [(fixed, -fixed.span / 2)],
+    halves([cmfb_fet("xs2", up={"vcmfb"}, gate="up", end="l"),
+            cmfb_fet("xs1", up={"vdd"}, gate="up", end="l")], [1.0, 1.0], SIDE),
+    [(replica, -13.0), (diode, -13.0 + replica.span + 2.5)],
+], ports=[("outp", -8.0, 2), ("vcm", -1.0, 2), ("outn", 8.0, 2), ("vcmfb", 1.0, 2), ("vbn", -3.0, 0),
+          ("vdd", -4.5, 3), ("vss", 4.5, 0)],
+   links=[("vcmfb", 0.3, 1, 2), ("vdd", -13.6, 2, 3)],
+   frame=(14.0, "vss", 1),
+   well=(2, "vdd", -13.0 + replica.span + 2.0, -13.0 + replica.span + 2.5 + diode.span + 0.5))
 
 # ---------------------------------------------------------------- limiter, start, phase lead
 # Each 46 um supply resistor is drawn as two series segments.
