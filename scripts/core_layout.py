@@ -216,7 +216,7 @@ def leaf(name, ports, lower, upper=()):
 # net's bus on Metal1, gates on a Metal3 stub from a contact at the end of a
 # poly bar. Buses of one net in two zones are joined by a Metal3 link, and
 # each port rises on Metal4 to the leaf's top edge.
-SLOT = 0.5      # bus pitch in a zone
+SLOT = 0.8      # bus pitch in a zone
 EDGE = 0.95     # row edge to the nearest bus
 OUTER = 0.6     # leaf edge to the outermost bus
 
@@ -229,8 +229,8 @@ class Pin:
 class Fet:
     """A MOS of the kit's PCell. up: nets whose stripes run to the zone above."""
 
-    def __init__(self, kind, w, l, ng, d, g, s, up=(), gate="up", end="r", flip=False, align="b"):
-        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+    def __init__(self, kind, w, l, ng, d, g, s, up=(), gate="up", end="r", flip=False, align="b", tied=False):
+        self.kind, self.w, self.l, self.ng, self.tied = kind, w, l, ng, tied
         self.d, self.g, self.s = d, g, s
         self.up, self.gate, self.end, self.flip, self.align = set(up), gate, end, flip, align
         self.finger = round(w / ng, 3)
@@ -244,7 +244,7 @@ class Fet:
     def mirrored(self, swap):
         twin = Fet(self.kind, self.w, self.l, self.ng, swap(self.d), swap(self.g), swap(self.s),
                    {swap(net) for net in self.up}, self.gate, "l" if self.end == "r" else "r",
-                   self.flip ^ (self.ng % 2 == 1), self.align)
+                   self.flip ^ (self.ng % 2 == 1), self.align, self.tied)
         return twin
 
     def pins(self, x0, y0):
@@ -258,7 +258,8 @@ class Fet:
                 pins.append(Pin(x, y0 + 0.1, "dn", net, "pad"))
         xg = x0 + self.span + 0.35 if self.end == "r" else x0 - 0.35
         yg = y0 + self.finger + 0.35 if self.gate == "up" else y0 - 0.35
-        pins.append(Pin(xg, yg, self.gate, self.g, "gate"))
+        # a tied dummy's gate reaches the supply tie on Metal1
+        pins.append(Pin(xg, yg, self.gate, self.g, "pad" if self.tied else "gate"))
         return pins
 
     def draw(self, cell, x0, y0):
@@ -388,13 +389,13 @@ def compact(name, rows, ports, links=(), frame=None, strips=(), well=None, ties=
         xmin, xmax = min(xmin, -frame[0] - 0.7), max(xmax, frame[0] + 0.7)
         reach(0, frame[1], -frame[0], frame[0])
         for zone in strips:
-            reach(zone, "~tie", -frame[0], frame[0])
+            reach(zone, frame[1], -frame[0], frame[0])
     slots = {}
     for zone in range(count + 1):
         # buses of the row below lie low in the zone, those of the row above high
         keys = sorted((key for key in extent if key[0] == zone),
                       key=lambda key: (-sum(below.get(key, [0.5])) / len(below.get(key, [0.5])), key[1]))
-        first = [(0, frame[1])] if frame and zone == 0 else []
+        first = [(zone, frame[1])] if frame and (zone == 0 or zone in strips) else []
         last = [(zone, well[1])] if well and zone == count else []
         taken = [[extent[key]] for key in first]
         for key in first:
@@ -449,14 +450,16 @@ def compact(name, rows, ports, links=(), frame=None, strips=(), well=None, ties=
                     keep("metal1", pin.net, (pin.x - 0.13, min(pin.y, yb) - 0.145, pin.x + 0.13, max(pin.y, yb) + 0.145))
                     # a pad close to a neighbour of its net joins it on Metal1 and shares its via
                     near = [x for x in landed.setdefault(yb, []) if abs(pin.x - x) < 0.48]
-                    if near:
+                    if frame and pin.net == frame[1] and index + (pin.side == "up") in strips:
+                        pass
+                    elif near:
                         keep("metal1", pin.net, (min(pin.x, near[0]) - 0.13, yb - 0.145,
                                                  max(pin.x, near[0]) + 0.13, yb + 0.145))
                     else:
                         via(cell, "via1", pin.x, yb)
                         landed[yb].append(pin.x)
     for (zone, net), (lo, hi) in extent.items():
-        if net != "~tie":
+        if not (frame and net == frame[1] and zone in strips):
             keep("metal2", net, (lo - 0.145, bus_y[(zone, net)] - 0.1, hi + 0.145, bus_y[(zone, net)] + 0.1))
     for net, x, zone_a, zone_b in links:
         ya, yb = bus_y[(zone_a, net)], bus_y[(zone_b, net)]
@@ -484,23 +487,28 @@ def compact(name, rows, ports, links=(), frame=None, strips=(), well=None, ties=
         for x in (-xf, xf):
             tie(cell, x - 0.2, yt + 0.2, x + 0.2, ytop, True)
             keep("metal1", net, (x - 0.2, yt - 0.2, x + 0.2, ytop))
-        # a tie across a zone has its contacts where no pad crosses it
+        # A tie across a zone is the supply's bus there: its Metal1 and
+        # contacts run wherever no pad of another net crosses it.
         for zone in strips:
-            ys = bus_y[(zone, "~tie")]
+            ys = bus_y[(zone, net)]
             tie(cell, -xf, ys - 0.2, xf, ys + 0.2, False)
-            crossing = [box for _, box in rects["metal1"] if box[1] < ys + 0.6 and box[3] > ys - 0.6]
-            spots, x = [-xf], -xf + 1.0
-            while x < xf - 0.5:
-                if all(x + 0.31 + 0.18 <= box[0] or x - 0.31 - 0.18 >= box[2] for box in crossing) \
-                        and x - spots[-1] >= 1.0:
-                    spots.append(x)
-                x += 0.05
-            spots.append(xf)
-            if max(b - a for a, b in zip(spots, spots[1:])) > 5.0:
-                raise SystemExit(f"{name}: the tie across zone {zone} finds too few free places")
-            for x in spots[1:-1]:
-                rect(cell, "cont", x - 0.08, ys - 0.08, x + 0.08, ys + 0.08)
-                keep("metal1", net, (x - 0.13, ys - 0.18, x + 0.13, ys + 0.18))
+            crossing = sorted((box[0] - 0.25, box[2] + 0.25) for other, box in rects["metal1"]
+                              if other != net and box[1] < ys + 0.6 and box[3] > ys - 0.6)
+            free, x = [], -xf - 0.2
+            for lo, hi in crossing + [(xf + 0.2, xf + 0.2)]:
+                if lo - x >= 0.5:
+                    free.append((x, lo))
+                x = max(x, hi)
+            for x1, x2 in free:
+                keep("metal1", net, (x1, ys - 0.13, x2, ys + 0.13))
+                xc = x1 + 0.23
+                while xc <= x2 - 0.23:
+                    if abs(xc) < xf - 0.6:
+                        rect(cell, "cont", xc - 0.08, ys - 0.08, xc + 0.08, ys + 0.08)
+                    xc += 0.5
+            reach_gap = max(b[0] - a[1] for a, b in zip(free, free[1:])) if len(free) > 1 else 0
+            if reach_gap > 5.0:
+                raise SystemExit(f"{name}: the tie across zone {zone} has too few contacts")
     if well:
         index, net, x1, x2 = well
         yt = bus_y[(count, net)]
@@ -560,15 +568,17 @@ def check_spacing(name, rects):
 # the load's resistor in four segments outside the NWell.
 HALF = twin([("d1", "d2"), ("s1", "s2"), ("g1", "g2"), ("a1", "a2"), ("b1", "b2"),
              ("inp", "inn"), ("outn", "outp"), ("r3a", "r4a"), ("r3b", "r4b"), ("r3c", "r4c")])
-# degeneration, 22 um a side as four 5.5 um segments, the two sides alternating
-DEGENERATION = [("s1", "r1a"), ("tail", "r2c"), ("r1b", "r1a"), ("r2b", "r2c"),
-                ("r1b", "r1c"), ("r2b", "r2a"), ("tail", "r1c"), ("s2", "r2a")]
+# Degeneration, 22 um a side as three segments, the two sides alternating:
+# each resistor starts at its pair source on top and ends on the tail below.
+DEGENERATION = [("s1", "r1a"), ("r2b", "tail"), ("r1b", "r1a"), ("r2b", "r2a"), ("r1b", "tail"), ("s2", "r2a")]
+# segment centres, each head clear of the pair's source stripes of the other side
+DEGENERATION_X = [-6.09, -4.09, -2.09, 2.09, 4.09, 6.09]
 gm = compact("gm", [
     halves([Fet("nmos", 30, 1, 15, "tail", "vbn", "vss", up={"tail"}, gate="dn")], [1.0], middle=1.4),
-    [(Seg(1, 5.5, top, bottom), -7.5 + 2 * k) for k, (top, bottom) in enumerate(DEGENERATION)],
+    [(Seg(1, 7.335, top, bottom), x - 0.5) for x, (top, bottom) in zip(DEGENERATION_X, DEGENERATION)],
     halves([Fet("nmos", 10, 1, 2, "d2", "inn", "s2", up={"d2"}, gate="dn", end="l"),
             Fet("nmos", 10, 1, 2, "d1", "inp", "s1", up={"d1"}, gate="dn", end="l"),
-            Fet("nmos", 5, 1, 1, "vss", "vss", "vss", up={"vss"}, gate="up", end="l")], [1.0, 1.0, 1.0]),
+            Fet("nmos", 5, 1, 1, "vss", "vss", "vss", up={"vss"}, gate="up", end="l", tied=True)], [1.0, 1.0, 1.0]),
     halves([Fet("nmos", 20, 1, 4, "outn", "g1", "d1", up={"outn"}, gate="up", end="l"),
             Fet("nmos", 20, 1, 4, "g1", "d1", "s1", up={"g1"}, gate="dn", end="l")], [1.0, 1.0], HALF),
     halves([Fet("pmos", 20, 1, 4, "outn", "vcp", "b1", up={"b1"}, gate="up", end="l"),
@@ -577,9 +587,8 @@ gm = compact("gm", [
             Chain(1, 5, 4, "vdd", "a1", ["r3a", "r3b", "r3c"])], [1.0, 1.0, 2.0, 1.0], HALF),
 ], ports=[("vdd", -19.0, 5), ("vss", 19.0, 0), ("inp", -5.5, 2), ("inn", 5.5, 2), ("outn", -3.4, 4),
           ("outp", 3.4, 4), ("vcp", -2.2, 5), ("vcmfb", 1.6, 5), ("vbn", -1.0, 0)],
-   links=[("s1", -7.2, 2, 3), ("s2", 7.2, 2, 3), ("tail", 0.0, 1, 2)],
-   frame=(22.6, "vss", 3), strips=[3], well=(4, "vdd", -12.3, 12.3),
-   ties=[(3, "vss", -22.6), (3, "vss", 22.6)])
+   links=[("s1", -7.2, 2, 3), ("s2", 7.2, 2, 3)],
+   frame=(22.6, "vss", 3), strips=[3], well=(4, "vdd", -12.3, 12.3))
 
 # ---------------------------------------------------------------- CMFB amplifier
 # Device sizes as in the amplifier's subcircuit: kind, w, l, ng, d, g, s.
