@@ -580,14 +580,14 @@ gm = compact("gm", [
             Fet("nmos", 10, 1, 2, "d1", "inp", "s1", up={"d1"}, gate="dn", end="l"),
             Fet("nmos", 5, 1, 1, "vss", "vss", "vss", up={"vss"}, gate="up", end="l", tied=True)], [1.0, 1.0, 1.0]),
     halves([Fet("nmos", 20, 1, 4, "outn", "g1", "d1", up={"outn"}, gate="up", end="l"),
-            Fet("nmos", 20, 1, 4, "g1", "d1", "s1", up={"g1"}, gate="dn", end="l")], [1.0, 1.0], HALF),
+            Fet("nmos", 20, 1, 4, "g1", "d1", "s1", up={"g1"}, gate="dn", end="r")], [1.6, 1.0], HALF),
     halves([Fet("pmos", 20, 1, 4, "outn", "vcp", "b1", up={"b1"}, gate="up", end="l"),
             Fet("pmos", 8, 0.5, 2, "b1", "vcmfb", "a1", up={"a1", "b1"}, gate="up", end="l"),
             Fet("pmos", 0.6, 0.5, 1, "g1", "vcmfb", "a1", up={"a1"}, gate="up", end="l"),
             Chain(1, 5, 4, "vdd", "a1", ["r3a", "r3b", "r3c"])], [1.0, 1.0, 2.0, 1.0], HALF),
 ], ports=[("vdd", -19.0, 5), ("vss", 19.0, 0), ("inp", -5.5, 2), ("inn", 5.5, 2), ("outn", -3.4, 4),
           ("outp", 3.4, 4), ("vcp", -2.2, 5), ("vcmfb", 1.6, 5), ("vbn", -1.0, 0)],
-   links=[("s1", -7.2, 2, 3), ("s2", 7.2, 2, 3)],
+   links=[("s1", -8.6, 2, 3), ("s2", 8.6, 2, 3)],
    frame=(22.6, "vss", 3), strips=[3], well=(4, "vdd", -12.3, 12.3))
 
 # ---------------------------------------------------------------- CMFB amplifier
