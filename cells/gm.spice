@@ -7,8 +7,9 @@
 * vcn is left unconnected, because the regulated cascodes set their own gates.
 
 * input pair, 15 uA a side
-xm1  d1   inp  s1   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=32u
-xm2  d2   inn  s2   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.2p pd=21.5u ps=32u
+* Sources as drawn, two 2-finger halves about the centre with sources outside.
+xm1  d1   inp  s1   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=6.8p pd=21.5u ps=42.7u
+xm2  d2   inn  s2   vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=6.8p pd=21.5u ps=42.7u
 
 * degeneration, 5.8 kohm a side
 xr1  s1   tail vss  rppd w=1u l=22u b=0
