@@ -76,15 +76,13 @@ xpbn bn osc_enb vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 
 * ---------------------------------------------------------------- unit-capacitor arrays of the core
 * wu  side of the unit MIM, the differential LSB 2*cu a side
+* ws  switch width per farad of a side's bit capacitance, in um per pF
 * Every part is whole units of one size, one instance each, so that LVS and the
 * mismatch runs see the same devices. Further floating units and a trim for the
 * parasitic share are placed beside the array where its value needs them.
 .subckt cap_units p n b4 b3 b2 b1 b0 vss wu=9u cu=20f ws=13u
-.param wsw0='max(0.5u, ws*2*cu*1e12)'
-.param wsw1='max(0.5u, ws*4*cu*1e12)'
-.param wsw2='max(0.5u, ws*8*cu*1e12)'
-.param wsw3='max(0.5u, ws*16*cu*1e12)'
-.param wsw4='max(0.5u, ws*32*cu*1e12)'
+* unit switch, the bit's switch over its units
+.param wsu='ws*2*cu*1e12'
 
 * floating fixed part, 10 units
 xf0 p n cap_cmim w={wu} l={wu}
@@ -112,85 +110,137 @@ xgn3 n vss cap_cmim w={wu} l={wu}
 xgn4 n vss cap_cmim w={wu} l={wu}
 xgn5 n vss cap_cmim w={wu} l={wu}
 
-* bit 0, 1 unit a side
-xc0p0 p x0p cap_cmim w={wu} l={wu}
-xc0n0 n x0n cap_cmim w={wu} l={wu}
-xs0p x0p b0 vss vss sg13_lv_nmos w={wsw0} l=0.13u ng=1 ad={wsw0*0.34u} as={wsw0*0.34u} pd={2*wsw0+0.68u} ps={2*wsw0+0.68u}
-xs0n x0n b0 vss vss sg13_lv_nmos w={wsw0} l=0.13u ng=1 ad={wsw0*0.34u} as={wsw0*0.34u} pd={2*wsw0+0.68u} ps={2*wsw0+0.68u}
+* bit 0, 1 unit a side, a switch beside each
+xc0p0 p x0p0 cap_cmim w={wu} l={wu}
+xs0p0 x0p0 b0 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc0n0 n x0n0 cap_cmim w={wu} l={wu}
+xs0n0 x0n0 b0 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
 
-* bit 1, 2 units a side
-xc1p0 p x1p cap_cmim w={wu} l={wu}
-xc1p1 p x1p cap_cmim w={wu} l={wu}
-xc1n0 n x1n cap_cmim w={wu} l={wu}
-xc1n1 n x1n cap_cmim w={wu} l={wu}
-xs1p x1p b1 vss vss sg13_lv_nmos w={wsw1} l=0.13u ng=1 ad={wsw1*0.34u} as={wsw1*0.34u} pd={2*wsw1+0.68u} ps={2*wsw1+0.68u}
-xs1n x1n b1 vss vss sg13_lv_nmos w={wsw1} l=0.13u ng=1 ad={wsw1*0.34u} as={wsw1*0.34u} pd={2*wsw1+0.68u} ps={2*wsw1+0.68u}
+* bit 1, 2 units a side, a switch beside each
+xc1p0 p x1p0 cap_cmim w={wu} l={wu}
+xs1p0 x1p0 b1 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc1p1 p x1p1 cap_cmim w={wu} l={wu}
+xs1p1 x1p1 b1 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc1n0 n x1n0 cap_cmim w={wu} l={wu}
+xs1n0 x1n0 b1 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc1n1 n x1n1 cap_cmim w={wu} l={wu}
+xs1n1 x1n1 b1 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
 
-* bit 2, 4 units a side
-xc2p0 p x2p cap_cmim w={wu} l={wu}
-xc2p1 p x2p cap_cmim w={wu} l={wu}
-xc2p2 p x2p cap_cmim w={wu} l={wu}
-xc2p3 p x2p cap_cmim w={wu} l={wu}
-xc2n0 n x2n cap_cmim w={wu} l={wu}
-xc2n1 n x2n cap_cmim w={wu} l={wu}
-xc2n2 n x2n cap_cmim w={wu} l={wu}
-xc2n3 n x2n cap_cmim w={wu} l={wu}
-xs2p x2p b2 vss vss sg13_lv_nmos w={wsw2} l=0.13u ng=2 ad={wsw2*0.19u} as={wsw2*0.34u} pd={wsw2+0.76u} ps={wsw2+1.36u}
-xs2n x2n b2 vss vss sg13_lv_nmos w={wsw2} l=0.13u ng=2 ad={wsw2*0.19u} as={wsw2*0.34u} pd={wsw2+0.76u} ps={wsw2+1.36u}
+* bit 2, 4 units a side, a switch beside each
+xc2p0 p x2p0 cap_cmim w={wu} l={wu}
+xs2p0 x2p0 b2 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc2p1 p x2p1 cap_cmim w={wu} l={wu}
+xs2p1 x2p1 b2 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc2p2 p x2p2 cap_cmim w={wu} l={wu}
+xs2p2 x2p2 b2 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc2p3 p x2p3 cap_cmim w={wu} l={wu}
+xs2p3 x2p3 b2 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc2n0 n x2n0 cap_cmim w={wu} l={wu}
+xs2n0 x2n0 b2 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc2n1 n x2n1 cap_cmim w={wu} l={wu}
+xs2n1 x2n1 b2 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc2n2 n x2n2 cap_cmim w={wu} l={wu}
+xs2n2 x2n2 b2 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc2n3 n x2n3 cap_cmim w={wu} l={wu}
+xs2n3 x2n3 b2 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
 
-* bit 3, 8 units a side
-xc3p0 p x3p cap_cmim w={wu} l={wu}
-xc3p1 p x3p cap_cmim w={wu} l={wu}
-xc3p2 p x3p cap_cmim w={wu} l={wu}
-xc3p3 p x3p cap_cmim w={wu} l={wu}
-xc3p4 p x3p cap_cmim w={wu} l={wu}
-xc3p5 p x3p cap_cmim w={wu} l={wu}
-xc3p6 p x3p cap_cmim w={wu} l={wu}
-xc3p7 p x3p cap_cmim w={wu} l={wu}
-xc3n0 n x3n cap_cmim w={wu} l={wu}
-xc3n1 n x3n cap_cmim w={wu} l={wu}
-xc3n2 n x3n cap_cmim w={wu} l={wu}
-xc3n3 n x3n cap_cmim w={wu} l={wu}
-xc3n4 n x3n cap_cmim w={wu} l={wu}
-xc3n5 n x3n cap_cmim w={wu} l={wu}
-xc3n6 n x3n cap_cmim w={wu} l={wu}
-xc3n7 n x3n cap_cmim w={wu} l={wu}
-xs3p x3p b3 vss vss sg13_lv_nmos w={wsw3} l=0.13u ng=4 ad={wsw3*0.19u} as={wsw3*0.26u} pd={wsw3+1.52u} ps={1.5*wsw3+2.04u}
-xs3n x3n b3 vss vss sg13_lv_nmos w={wsw3} l=0.13u ng=4 ad={wsw3*0.19u} as={wsw3*0.26u} pd={wsw3+1.52u} ps={1.5*wsw3+2.04u}
+* bit 3, 8 units a side, a switch beside each
+xc3p0 p x3p0 cap_cmim w={wu} l={wu}
+xs3p0 x3p0 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3p1 p x3p1 cap_cmim w={wu} l={wu}
+xs3p1 x3p1 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3p2 p x3p2 cap_cmim w={wu} l={wu}
+xs3p2 x3p2 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3p3 p x3p3 cap_cmim w={wu} l={wu}
+xs3p3 x3p3 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3p4 p x3p4 cap_cmim w={wu} l={wu}
+xs3p4 x3p4 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3p5 p x3p5 cap_cmim w={wu} l={wu}
+xs3p5 x3p5 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3p6 p x3p6 cap_cmim w={wu} l={wu}
+xs3p6 x3p6 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3p7 p x3p7 cap_cmim w={wu} l={wu}
+xs3p7 x3p7 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3n0 n x3n0 cap_cmim w={wu} l={wu}
+xs3n0 x3n0 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3n1 n x3n1 cap_cmim w={wu} l={wu}
+xs3n1 x3n1 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3n2 n x3n2 cap_cmim w={wu} l={wu}
+xs3n2 x3n2 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3n3 n x3n3 cap_cmim w={wu} l={wu}
+xs3n3 x3n3 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3n4 n x3n4 cap_cmim w={wu} l={wu}
+xs3n4 x3n4 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3n5 n x3n5 cap_cmim w={wu} l={wu}
+xs3n5 x3n5 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3n6 n x3n6 cap_cmim w={wu} l={wu}
+xs3n6 x3n6 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc3n7 n x3n7 cap_cmim w={wu} l={wu}
+xs3n7 x3n7 b3 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
 
-* bit 4, 16 units a side
-xc4p0 p x4p cap_cmim w={wu} l={wu}
-xc4p1 p x4p cap_cmim w={wu} l={wu}
-xc4p2 p x4p cap_cmim w={wu} l={wu}
-xc4p3 p x4p cap_cmim w={wu} l={wu}
-xc4p4 p x4p cap_cmim w={wu} l={wu}
-xc4p5 p x4p cap_cmim w={wu} l={wu}
-xc4p6 p x4p cap_cmim w={wu} l={wu}
-xc4p7 p x4p cap_cmim w={wu} l={wu}
-xc4p8 p x4p cap_cmim w={wu} l={wu}
-xc4p9 p x4p cap_cmim w={wu} l={wu}
-xc4p10 p x4p cap_cmim w={wu} l={wu}
-xc4p11 p x4p cap_cmim w={wu} l={wu}
-xc4p12 p x4p cap_cmim w={wu} l={wu}
-xc4p13 p x4p cap_cmim w={wu} l={wu}
-xc4p14 p x4p cap_cmim w={wu} l={wu}
-xc4p15 p x4p cap_cmim w={wu} l={wu}
-xc4n0 n x4n cap_cmim w={wu} l={wu}
-xc4n1 n x4n cap_cmim w={wu} l={wu}
-xc4n2 n x4n cap_cmim w={wu} l={wu}
-xc4n3 n x4n cap_cmim w={wu} l={wu}
-xc4n4 n x4n cap_cmim w={wu} l={wu}
-xc4n5 n x4n cap_cmim w={wu} l={wu}
-xc4n6 n x4n cap_cmim w={wu} l={wu}
-xc4n7 n x4n cap_cmim w={wu} l={wu}
-xc4n8 n x4n cap_cmim w={wu} l={wu}
-xc4n9 n x4n cap_cmim w={wu} l={wu}
-xc4n10 n x4n cap_cmim w={wu} l={wu}
-xc4n11 n x4n cap_cmim w={wu} l={wu}
-xc4n12 n x4n cap_cmim w={wu} l={wu}
-xc4n13 n x4n cap_cmim w={wu} l={wu}
-xc4n14 n x4n cap_cmim w={wu} l={wu}
-xc4n15 n x4n cap_cmim w={wu} l={wu}
-xs4p x4p b4 vss vss sg13_lv_nmos w={wsw4} l=0.13u ng=8 ad={wsw4*0.19u} as={wsw4*0.23u} pd={wsw4+3.04u} ps={1.25*wsw4+3.4u}
-xs4n x4n b4 vss vss sg13_lv_nmos w={wsw4} l=0.13u ng=8 ad={wsw4*0.19u} as={wsw4*0.23u} pd={wsw4+3.04u} ps={1.25*wsw4+3.4u}
+* bit 4, 16 units a side, a switch beside each
+xc4p0 p x4p0 cap_cmim w={wu} l={wu}
+xs4p0 x4p0 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p1 p x4p1 cap_cmim w={wu} l={wu}
+xs4p1 x4p1 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p2 p x4p2 cap_cmim w={wu} l={wu}
+xs4p2 x4p2 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p3 p x4p3 cap_cmim w={wu} l={wu}
+xs4p3 x4p3 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p4 p x4p4 cap_cmim w={wu} l={wu}
+xs4p4 x4p4 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p5 p x4p5 cap_cmim w={wu} l={wu}
+xs4p5 x4p5 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p6 p x4p6 cap_cmim w={wu} l={wu}
+xs4p6 x4p6 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p7 p x4p7 cap_cmim w={wu} l={wu}
+xs4p7 x4p7 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p8 p x4p8 cap_cmim w={wu} l={wu}
+xs4p8 x4p8 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p9 p x4p9 cap_cmim w={wu} l={wu}
+xs4p9 x4p9 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p10 p x4p10 cap_cmim w={wu} l={wu}
+xs4p10 x4p10 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p11 p x4p11 cap_cmim w={wu} l={wu}
+xs4p11 x4p11 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p12 p x4p12 cap_cmim w={wu} l={wu}
+xs4p12 x4p12 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p13 p x4p13 cap_cmim w={wu} l={wu}
+xs4p13 x4p13 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p14 p x4p14 cap_cmim w={wu} l={wu}
+xs4p14 x4p14 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4p15 p x4p15 cap_cmim w={wu} l={wu}
+xs4p15 x4p15 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n0 n x4n0 cap_cmim w={wu} l={wu}
+xs4n0 x4n0 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n1 n x4n1 cap_cmim w={wu} l={wu}
+xs4n1 x4n1 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n2 n x4n2 cap_cmim w={wu} l={wu}
+xs4n2 x4n2 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n3 n x4n3 cap_cmim w={wu} l={wu}
+xs4n3 x4n3 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n4 n x4n4 cap_cmim w={wu} l={wu}
+xs4n4 x4n4 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n5 n x4n5 cap_cmim w={wu} l={wu}
+xs4n5 x4n5 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n6 n x4n6 cap_cmim w={wu} l={wu}
+xs4n6 x4n6 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n7 n x4n7 cap_cmim w={wu} l={wu}
+xs4n7 x4n7 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n8 n x4n8 cap_cmim w={wu} l={wu}
+xs4n8 x4n8 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n9 n x4n9 cap_cmim w={wu} l={wu}
+xs4n9 x4n9 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n10 n x4n10 cap_cmim w={wu} l={wu}
+xs4n10 x4n10 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n11 n x4n11 cap_cmim w={wu} l={wu}
+xs4n11 x4n11 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n12 n x4n12 cap_cmim w={wu} l={wu}
+xs4n12 x4n12 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n13 n x4n13 cap_cmim w={wu} l={wu}
+xs4n13 x4n13 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n14 n x4n14 cap_cmim w={wu} l={wu}
+xs4n14 x4n14 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
+xc4n15 n x4n15 cap_cmim w={wu} l={wu}
+xs4n15 x4n15 b4 vss vss sg13_lv_nmos w={wsu} l=0.13u ng=1 ad={wsu*0.34u} as={wsu*0.34u} pd={2*wsu+0.68u} ps={2*wsu+0.68u}
 .ends cap_units

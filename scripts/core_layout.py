@@ -273,33 +273,66 @@ dummy = leaf("dummy", ["vss"], [[nmos(20, 1, 4, "vss", "vss", "vss")]])
 
 
 # ---------------------------------------------------------------- bit switches
-# one multi-finger switch per bit and side, 13 um per pF of side capacitance
+# One switch beside every unit capacitor of a bit, the bit's 13 um per pF of
+# side capacitance shared by its units, so every unit switch of an array is
+# one finger of one width. Each stands over its own ptap, source tied to it.
 ARRAYS = {  # name: p, n, unit side, differential LSB cu in fF
     "c1": ("v1p", "v1n", 9.25, 64.9),
     "cl2": ("x2ap", "x2an", 8.94, 60.7),
     "ca": ("ap", "an", 10.25, 79.6),
     "cb": ("bp", "bn", 10.25, 79.6),
 }
-FINGERS = [1, 1, 2, 4, 8]
-switch_cells = {}
+for name, number in {"topvia2": (133, 0), "topmetal2": (134, 0), "metal3.pin": (30, 2)}.items():
+    layer.setdefault(name, layout.layer(*number))
+unit_switch_cells = {}
 
 
-def switch(width, fingers):
-    key = (width, fingers)
-    if key not in switch_cells:
-        switch_cells[key] = leaf(f"switch_{len(switch_cells)}", ["x", "b", "vss"],
-                                 [[nmos(width, 0.13, fingers, "x", "b", "vss")]])
-    return switch_cells[key]
+def unit_switch_width(cu):
+    return round(13 * 2 * cu * 1e-3 / 0.01) * 0.01
 
 
-def switch_width(cu, bit):
-    width = max(0.5, 13 * 2 ** (bit + 1) * cu * 1e-3)
-    return round(width / FINGERS[bit] / 0.01) * 0.01 * FINGERS[bit]
+def unit_switch(width):
+    """The switch of one unit, pins at its via1s: vss (source), x (drain), b (gate)."""
+    if width not in unit_switch_cells:
+        cell = layout.create_cell(f"unit_switch_{len(unit_switch_cells)}")
+        _, _, pins = nmos(width, 0.13, 1, "x", "b", "vss").draw(cell, 0.2)
+        tap_strip(cell, 0.0, 1.4, False)
+        sx, sy, _ = pins[0]
+        rect(cell, "metal1", sx - 0.13, -1.5, sx + 0.13, sy)
+        cell.pins = {net: (px, py) for px, py, net in pins}
+        unit_switch_cells[width] = cell
+    return unit_switch_cells[width]
+
+
+def stack(cell, x, y, lowest, highest):
+    """Vias from one metal up to another at one point, with minimum landings."""
+    metals = ["metal2", "metal3", "metal4", "metal5"]
+    for lower, upper in zip(metals, metals[1:]):
+        if metals.index(lower) >= metals.index(lowest) and metals.index(upper) <= metals.index(highest):
+            via(cell, {"metal2": "via2", "metal3": "via3", "metal4": "via4"}[lower], x, y)
+            if upper != highest:
+                rect(cell, upper, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+
+def snap(value):
+    """On the kit's 5 nm drawing grid."""
+    return round(value / 0.005) * 0.005
+
+
+def via_array(cell, name, size, pitch, x1, y1, x2, y2):
+    """As many vias of one size as fit in a box at one pitch, centred in it."""
+    nx, ny = int((x2 - x1 - size) / pitch + 1e-9) + 1, int((y2 - y1 - size) / pitch + 1e-9) + 1
+    x0 = snap((x1 + x2) / 2 - (nx - 1) * pitch / 2 - size / 2) + size / 2
+    y0 = snap((y1 + y2) / 2 - (ny - 1) * pitch / 2 - size / 2) + size / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = x0 + i * pitch, y0 + j * pitch
+            rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 # ---------------------------------------------------------------- unit capacitor
-# The top plate leaves through a TopMetal1 tab and a Metal5 island, the bottom
-# plate through its own Metal5 margin. Both pins come down to Metal3.
+# The unit is the kit's MIM alone: its top plate is TopMetal1, where the
+# array's TopMetal2 strap lands, and its bottom plate is Metal5.
 unit_cells = {}
 
 
@@ -307,15 +340,9 @@ def unit(side):
     if side not in unit_cells:
         cell = layout.create_cell(f"unit_{len(unit_cells)}")
         place(cell, pcell("cmim", w=um(side), l=um(side)), 0, 0)
-        middle = round(side / 2, 3)
-        rect(cell, "topmetal1", middle - 0.82, side - 1.0, middle + 0.82, side + 1.75)
-        rect(cell, "metal5", middle - 0.31, side + 0.81, middle + 0.31, side + 1.43)
-        rect(cell, "topvia1", middle - 0.21, side + 0.91, middle + 0.21, side + 1.33)
-        cell.pins = ((middle, side + 1.12), (side - 0.2, side + 0.35))
-        for px, py in cell.pins:
-            via(cell, "via4", px, py)
-            rect(cell, "metal4", px - 0.145, py - 0.25, px + 0.145, py + 0.25)
-            via(cell, "via3", px, py)
+        # the kit draws the top plate inset by an amount that depends on the side
+        plate = db.Region(cell.begin_shapes_rec(layer["topmetal1"])).bbox().to_dtype(layout.dbu)
+        cell.plate = (plate.left, plate.right)
         unit_cells[side] = cell
     return unit_cells[side]
 
@@ -384,11 +411,6 @@ AMPLIFIERS = {
 }
 
 row = []
-for array in ARRAYS:
-    for bit in range(5):
-        cell = switch(switch_width(ARRAYS[array][3], bit), FINGERS[bit])
-        for side in "pn":
-            row.append((cell, {"x": f"{array}_x{bit}{side}", "b": f"b{bit}"}))
 row.append((extra, {}))
 row.append((dummy, {}))
 for nets in UNITS.values():
@@ -407,16 +429,101 @@ for cell, nets in row:
 row_width = x
 
 # ---------------------------------------------------------------- capacitor grid
-# Each grid column has its own channel on its right: unit pins run right on
-# Metal3 to the net's Metal4 track, and the tracks drop on to the core channel.
-SLOT_Y = 14.0
-GRID_PITCH = 1.5
-grid_nets = sorted({net for _, a, b in grid.values() for net in (a, b)})
-# Every signal track is flanked by quiet ones, so the differential nodes see
-# wiring capacitance to ground rather than to each other.
+# A slot holds a unit and, for a bit unit, its switch to the right, so that a
+# bit node is a short Metal5 tab and one stack of vias. Each column carries vss
+# and the gate lines b0 to b4 on Metal4 right of its switches, and two TopMetal2
+# straps over its units, one for each side of its array. The sides of the two
+# straps swap from column to column. Each strap runs down to its net's
+# TopMetal1 collector under the grid.
+SLOT_Y = 15.5
+SIDE = 10.25  # widest unit, the dummies'
+SW_X, SW_Y = SIDE + 1.2, 1.6
+LINES = ["vss", "b0", "b1", "b2", "b3", "b4"]
+LINE_X = {net: SW_X + 2.0 + i * 0.6 for i, net in enumerate(LINES)}
+COLUMN_WIDTH = LINE_X["b4"] + 1.6
+STRAPS = ((0.25, SIDE / 2 - 1.0), (SIDE / 2 + 1.0, SIDE - 0.25))
+# collectors from the grid down, the two sides of an array side by side
+ARRAY_NETS = [net for p, n, _, _ in ARRAYS.values() for net in (p, n)]
+COLLECTOR_W, COLLECTOR_GAP = 6.0, 2.0
+FEED_W = 8.0
+
+
+def strap_sides(column):
+    """Strap x range of each array net in a column of the grid."""
+    if column in (0, COLUMNS + 1):
+        return {}
+    p, n, _, _ = ARRAYS[PATTERN[(column - 1) % len(PATTERN)]]
+    first, second = STRAPS if column % 2 == 0 else STRAPS[::-1]
+    return {p: first, n: second}
+
+
+def top_landing(x, y, side, strap):
+    """TopVia2 from a unit's top plate to its strap, through a tab where the plate is short."""
+    x1, x2 = strap
+    middle = snap((x1 + x2) / 2)
+    lo, hi = unit(side).plate
+    if min(x2, hi) - max(x1, lo) >= 1.9:
+        via_array(top, "topvia2", 0.9, 2.0, x + max(x1, lo) + 0.5, y + lo + 0.5, x + min(x2, hi) - 0.5,
+                  y + hi - 0.5)
+        return
+    rect(top, "topmetal1", x + hi - 1.0, y + side / 2 - 0.95, x + middle + 0.95, y + side / 2 + 0.95)
+    via_array(top, "topvia2", 0.9, 2.0, x + middle - 0.45, y + side / 2 - 0.45, x + middle + 0.45,
+              y + side / 2 + 0.45)
+
+
+def bottom_island(x, y, side, strap):
+    """The bottom plate of a floating unit, up through TopMetal1 to the other side's strap."""
+    middle = snap((strap[0] + strap[1]) / 2)
+    low, high = side + 1.64, side + 3.54
+    centre = (low + high) / 2
+    rect(top, "topmetal1", x + middle - 1.9, y + low, x + middle + 1.9, y + high)
+    rect(top, "topvia1", x + middle - 1.26, y + centre - 0.21, x + middle - 0.84, y + centre + 0.21)
+    rect(top, "metal5", x + middle - 1.36, y + side + 0.3, x + middle - 0.74, y + centre + 0.31)
+    rect(top, "metal5", x + min(side, middle - 1.36), y + side, x + max(side, middle - 0.74), y + side + 0.6)
+    rect(top, "topvia2", x + middle + 0.25, y + centre - 0.45, x + middle + 1.15, y + centre + 0.45)
+
+
+def to_vss(x, y, side):
+    """Bottom plate to the column's vss line on a Metal5 tab."""
+    line = LINE_X["vss"]
+    rect(top, "metal5", x + side - 0.5, y + 1.75, x + line + 0.25, y + 2.25)
+    via(top, "via4", x + line, y + 2.0)
+
+
+def dummy_short(x, y, side):
+    """Top plate of a dummy down to its bottom plate, beside the MIM."""
+    middle = round(side / 2, 3)
+    rect(top, "topmetal1", x + middle - 0.82, y + side - 1.0, x + middle + 0.82, y + side + 1.75)
+    rect(top, "metal5", x + middle - 0.31, y + side, x + middle + 0.31, y + side + 1.43)
+    rect(top, "topvia1", x + middle - 0.21, y + side + 0.91, x + middle + 0.21, y + side + 1.33)
+
+
+def bit_switch(x, y, side, bit, width):
+    """The unit's own switch: drain up to the bottom plate, gate and source to their lines."""
+    cell = unit_switch(width)
+    place(top, cell, x + SW_X, y + SW_Y)
+    pins = {net: (x + SW_X + px, y + SW_Y + py) for net, (px, py) in cell.pins.items()}
+    dx, dy = pins["x"]
+    vertical(top, "metal2", dx, dy, dy + 0.8)
+    stack(top, dx, dy + 0.8, "metal2", "metal5")
+    rect(top, "metal5", x + side - 0.5, dy + 0.55, dx + 0.25, dy + 1.05)
+    gx, gy = pins["b"]
+    line = x + LINE_X[f"b{bit}"]
+    rect(top, "metal2", gx - 0.145, gy - 0.1, line + 0.145, gy + 0.1)
+    stack(top, line, gy, "metal2", "metal4")
+    sx, sy = pins["vss"]
+    low = y + SW_Y - 1.4
+    vertical(top, "metal2", sx, low, sy)
+    line = x + LINE_X["vss"]
+    rect(top, "metal2", sx - 0.1, low - 0.1, line + 0.145, low + 0.1)
+    stack(top, line, low, "metal2", "metal4")
+
+
 SIGNALS = ["v1p", "v1n", "x2p", "x2n", "v3p", "v3n", "x2ap", "x2an", "ap", "an", "bp", "bn"]
 quiet = [net for net in PORTS if net not in SIGNALS]
-quiet += sorted(({net for _, _, net, _ in stubs} | set(grid_nets)) - set(PORTS) - set(SIGNALS))
+quiet += sorted(({net for _, _, net, _ in stubs} | set(LINES)) - set(PORTS) - set(SIGNALS))
+# Every signal track is flanked by quiet ones, so the differential nodes see
+# wiring capacitance to ground rather than to each other.
 core_nets = [quiet.pop(0)]
 for net in SIGNALS:
     core_nets += [net, quiet.pop(0)]
@@ -424,39 +531,80 @@ core_nets += quiet
 CORE_PITCH = 1.0
 core_base = max(cell.height for cell, _ in row) + 2.0
 core_track = {net: core_base + i * CORE_PITCH for i, net in enumerate(core_nets)}
-grid_base = core_base + len(core_nets) * CORE_PITCH + 3.0
+core_top = core_base + len(core_nets) * CORE_PITCH
+collector_top = {net: core_top + 6.0 + (len(ARRAY_NETS) - i) * (COLLECTOR_W + COLLECTOR_GAP)
+                 for i, net in enumerate(ARRAY_NETS)}
+grid_base = max(collector_top.values()) + COLLECTOR_GAP + 0.6
+grid_top = grid_base + (ROWS + 1) * SLOT_Y + SIDE
 
-# vss, p, the bit nodes, n: the two sides of an array never run side by side.
-# The side nearest the units swaps from column to column, so that p and n
-# stubs are equally long over the array.
-columns = []
-for column in range(COLUMNS + 2):
-    rank = {"vss": 0, "p": 1 + 2 * (column % 2), "n": 3 - 2 * (column % 2)}
-    units = [(row_index, grid[(row_index, column)]) for row_index in range(ROWS + 2)]
-    nets = sorted({net for _, (_, a, b) in units for net in (a, b)},
-                  key=lambda net: (rank.get(net if net == "vss" or "_" in net else net[-1], 2), net[-1], net))
-    columns.append((units, nets))
-grid_width = sum(11.6 + len(nets) * GRID_PITCH + 0.8 for _, nets in columns)
-
+grid_width = (COLUMNS + 2) * COLUMN_WIDTH
+x0 = snap((row_width - grid_width) / 2)
+column_x = [x0 + column * COLUMN_WIDTH for column in range(COLUMNS + 2)]
 reach = {net: [] for net in core_nets}
-x = (row_width - grid_width) / 2
-for units, nets in columns:
-    channel = x + 11.6
-    track = {net: channel + i * GRID_PITCH for i, net in enumerate(nets)}
-    span = {net: [] for net in nets}
-    for row_index, (side, top_net, bottom_net) in units:
-        cell = unit(side)
+strap_extent = {net: [] for net in ARRAY_NETS}
+for column, x in enumerate(column_x):
+    straps = strap_sides(column)
+    for row_index in range(ROWS + 2):
+        side, top_net, bottom_net = grid[(row_index, column)]
         y = grid_base + row_index * SLOT_Y
-        place(top, cell, x, y)
-        for (px, py), net in zip(cell.pins, (top_net, bottom_net)):
-            rect(top, "metal3", x + px - 0.145, y + py - 0.1, track[net] + 0.145, y + py + 0.1)
-            via(top, "via3", track[net], y + py)
-            span[net].append(y + py)
-    for net, ys in span.items():
-        vertical(top, "metal4", track[net], core_track[net], max(ys))
-        via(top, "via3", track[net], core_track[net])
-        reach[net].append(track[net])
-    x = channel + len(nets) * GRID_PITCH + 0.8
+        place(top, unit(side), x, y)
+        if top_net == "vss":
+            dummy_short(x, y, side)
+        else:
+            top_landing(x, y, side, straps[top_net])
+        if bottom_net == "vss":
+            to_vss(x, y, side)
+        elif bottom_net in straps:
+            bottom_island(x, y, side, straps[bottom_net])
+        else:
+            array, bit = bottom_net.split("_x")
+            bit_switch(x, y, side, int(bit[0]), unit_switch_width(ARRAYS[array][3]))
+    # the lines run down across the collectors to their tracks
+    for net in LINES if straps else ["vss"]:
+        vertical(top, "metal4", x + LINE_X[net], core_track[net], grid_top)
+        via(top, "via3", x + LINE_X[net], core_track[net])
+        reach[net].append(x + LINE_X[net])
+    for net, (x1, x2) in straps.items():
+        bottom = collector_top[net] - COLLECTOR_W
+        rect(top, "topmetal2", x + x1, bottom, x + x2, grid_top)
+        via_array(top, "topvia2", 0.9, 2.0, x + x1 + 0.5, bottom + 0.5, x + x2 - 0.5, collector_top[net] - 0.5)
+        strap_extent[net] += [x + x1, x + x2]
+
+# ---------------------------------------------------------------- array feeds
+# Each collector is fed from the middle of the grid: a TopMetal2 feed comes
+# down in the channel beside a central column, turns under the collectors and
+# lands on its net's core track through wide stacks of vias. The p feeds lie
+# left of the centre and the n feeds at the mirror places right of it.
+FEED_GAP = {}
+for i, (p, n, _, _) in enumerate(reversed(list(ARRAYS.values()))):
+    FEED_GAP[p] = COLUMNS // 2 - 4 + i
+    FEED_GAP[n] = COLUMNS // 2 + 4 - i
+feed_x = {}
+turn = core_top + 6.0
+for net in ARRAY_NETS:
+    rect(top, "topmetal1", min(strap_extent[net]) - 0.5, collector_top[net] - COLLECTOR_W,
+         max(strap_extent[net]) + 0.5, collector_top[net])
+    gap = FEED_GAP[net]
+    channel = snap(column_x[gap] + (STRAPS[1][1] + COLUMN_WIDTH + STRAPS[0][0]) / 2)
+    rect(top, "topmetal2", channel - 2.1, turn - 4.0, channel + 2.1, collector_top[net])
+    via_array(top, "topvia2", 0.9, 2.0, channel - 1.6, collector_top[net] - COLLECTOR_W + 0.5,
+              channel + 1.6, collector_top[net] - 0.5)
+    # the wide part under the units of the column on the outer side of the channel
+    column = gap if gap < COLUMNS // 2 + 1 else gap + 1
+    x1 = column_x[column] + SIDE / 2 - FEED_W / 2
+    x2 = x1 + FEED_W
+    y = core_track[net]
+    rect(top, "topmetal2", min(x1, channel - 2.1), turn - 4.0, max(x2, channel + 2.1), turn)
+    rect(top, "topmetal2", x1, y - 1.0, x2, turn)
+    rect(top, "topmetal1", x1, y - 0.95, x2, y + 0.95)
+    via_array(top, "topvia2", 0.9, 2.0, x1 + 0.5, y - 0.45, x2 - 0.5, y + 0.45)
+    via_array(top, "topvia1", 0.42, 0.84, x1 + 0.42, y - 0.21, x2 - 0.42, y + 0.21)
+    for metal in ("metal3", "metal4", "metal5"):
+        rect(top, metal, x1, y - 0.32, x2, y + 0.32)
+    via_array(top, "via3", 0.19, 0.41, x1 + 0.1, y - 0.32, x2 - 0.1, y + 0.32)
+    via_array(top, "via4", 0.19, 0.41, x1 + 0.1, y - 0.32, x2 - 0.1, y + 0.32)
+    feed_x[net] = (x1 + x2) / 2
+    reach[net] += [x1, x2]
 
 # ---------------------------------------------------------------- core channel
 for px, py, net, metal in stubs:
@@ -469,8 +617,10 @@ for net in core_nets:
     rect(top, "metal3", x1, core_track[net] - 0.1, x2, core_track[net] + 0.1)
     if net in PORTS:
         # vcn reaches no device of the core, so it is only a labelled stub
-        rect(top, "metal3.pin", x1, core_track[net] - 0.1, x1 + 0.4, core_track[net] + 0.1)
-        top.shapes(layer["metal3.text"]).insert(db.DText(net, db.DTrans(x1 + 0.2, core_track[net])))
+        # an array net's port is its feed, where the array's resistance is counted from
+        px = feed_x.get(net, x1 + 0.2)
+        rect(top, "metal3.pin", px - 0.2, core_track[net] - 0.1, px + 0.2, core_track[net] + 0.1)
+        top.shapes(layer["metal3.text"]).insert(db.DText(net, db.DTrans(px, core_track[net])))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
