@@ -432,16 +432,18 @@ row_width = x
 # A slot holds a unit and, for a bit unit, its switch to the right, so that a
 # bit node is a short Metal5 tab and one stack of vias. Each column carries vss
 # and the gate lines b0 to b4 on Metal4 right of its switches, and two TopMetal2
-# straps over its units, one for each side of its array. The sides of the two
-# straps swap from column to column. Each strap runs down to its net's
-# TopMetal1 collector under the grid.
+# straps, one for each side of its array, 4 um apart over the switches rather
+# than over the units, so that neither side's strap lies on the other's plates.
+# The two straps swap places from column to column. Each strap runs down to its
+# net's TopMetal1 collector under the grid.
 SLOT_Y = 15.5
 SIDE = 10.25  # widest unit, the dummies'
 SW_X, SW_Y = SIDE + 1.2, 1.6
 LINES = ["vss", "b0", "b1", "b2", "b3", "b4"]
 LINE_X = {net: SW_X + 2.0 + i * 0.6 for i, net in enumerate(LINES)}
-COLUMN_WIDTH = LINE_X["b4"] + 1.6
-STRAPS = ((0.25, SIDE / 2 - 1.0), (SIDE / 2 + 1.0, SIDE - 0.25))
+STRAPS = ((SIDE + 0.35, SIDE + 2.35), (SIDE + 6.35, SIDE + 8.35))
+# an island beside the second strap keeps 1.64 um from the next column's plate
+COLUMN_WIDTH = SIDE + 9.95
 # collectors from the grid down, the two sides of an array side by side
 ARRAY_NETS = [net for p, n, _, _ in ARRAYS.values() for net in (p, n)]
 COLLECTOR_W, COLLECTOR_GAP = 6.0, 2.0
@@ -458,17 +460,13 @@ def strap_sides(column):
 
 
 def top_landing(x, y, side, strap):
-    """TopVia2 from a unit's top plate to its strap, through a tab where the plate is short."""
+    """A TopMetal1 tab from a unit's top plate to a TopVia2 under its strap."""
     x1, x2 = strap
     middle = snap((x1 + x2) / 2)
     lo, hi = unit(side).plate
-    if min(x2, hi) - max(x1, lo) >= 1.9:
-        via_array(top, "topvia2", 0.9, 2.0, x + max(x1, lo) + 0.5, y + lo + 0.5, x + min(x2, hi) - 0.5,
-                  y + hi - 0.5)
-        return
-    rect(top, "topmetal1", x + hi - 1.0, y + side / 2 - 0.95, x + middle + 0.95, y + side / 2 + 0.95)
-    via_array(top, "topvia2", 0.9, 2.0, x + middle - 0.45, y + side / 2 - 0.45, x + middle + 0.45,
-              y + side / 2 + 0.45)
+    level = hi - 1.5
+    rect(top, "topmetal1", x + hi - 1.0, y + level - 0.95, x + middle + 0.95, y + level + 0.95)
+    rect(top, "topvia2", x + middle - 0.45, y + level - 0.45, x + middle + 0.45, y + level + 0.45)
 
 
 def bottom_island(x, y, side, strap):
@@ -476,11 +474,11 @@ def bottom_island(x, y, side, strap):
     middle = snap((strap[0] + strap[1]) / 2)
     low, high = side + 1.64, side + 3.54
     centre = (low + high) / 2
-    rect(top, "topmetal1", x + middle - 1.9, y + low, x + middle + 1.9, y + high)
+    rect(top, "topmetal1", x + middle - 1.9, y + low, x + middle + 0.95, y + high)
     rect(top, "topvia1", x + middle - 1.26, y + centre - 0.21, x + middle - 0.84, y + centre + 0.21)
     rect(top, "metal5", x + middle - 1.36, y + side + 0.3, x + middle - 0.74, y + centre + 0.31)
     rect(top, "metal5", x + min(side, middle - 1.36), y + side, x + max(side, middle - 0.74), y + side + 0.6)
-    rect(top, "topvia2", x + middle + 0.25, y + centre - 0.45, x + middle + 1.15, y + centre + 0.45)
+    rect(top, "topvia2", x + middle - 0.45, y + centre - 0.45, x + middle + 0.45, y + centre + 0.45)
 
 
 def to_vss(x, y, side):
@@ -572,30 +570,23 @@ for column, x in enumerate(column_x):
 
 # ---------------------------------------------------------------- array feeds
 # Each collector is fed from the middle of the grid: a TopMetal2 feed comes
-# down in the channel beside a central column, turns under the collectors and
-# lands on its net's core track through wide stacks of vias. The p feeds lie
-# left of the centre and the n feeds at the mirror places right of it.
+# down between the straps of two central columns, clear of their gate lines,
+# and lands on its net's core track through wide stacks of vias. The p feeds
+# lie left of the centre and the n feeds at the mirror places right of it.
 FEED_GAP = {}
 for i, (p, n, _, _) in enumerate(reversed(list(ARRAYS.values()))):
     FEED_GAP[p] = COLUMNS // 2 - 4 + i
     FEED_GAP[n] = COLUMNS // 2 + 4 - i
 feed_x = {}
-turn = core_top + 6.0
 for net in ARRAY_NETS:
     rect(top, "topmetal1", min(strap_extent[net]) - 0.5, collector_top[net] - COLLECTOR_W,
          max(strap_extent[net]) + 0.5, collector_top[net])
-    gap = FEED_GAP[net]
-    channel = snap(column_x[gap] + (STRAPS[1][1] + COLUMN_WIDTH + STRAPS[0][0]) / 2)
-    rect(top, "topmetal2", channel - 2.1, turn - 4.0, channel + 2.1, collector_top[net])
-    via_array(top, "topvia2", 0.9, 2.0, channel - 1.6, collector_top[net] - COLLECTOR_W + 0.5,
-              channel + 1.6, collector_top[net] - 0.5)
-    # the wide part under the units of the column on the outer side of the channel
-    column = gap if gap < COLUMNS // 2 + 1 else gap + 1
-    x1 = column_x[column] + SIDE / 2 - FEED_W / 2
-    x2 = x1 + FEED_W
+    middle = snap(column_x[FEED_GAP[net]] + (STRAPS[1][1] + COLUMN_WIDTH + STRAPS[0][0]) / 2)
+    x1, x2 = middle - FEED_W / 2, middle + FEED_W / 2
     y = core_track[net]
-    rect(top, "topmetal2", min(x1, channel - 2.1), turn - 4.0, max(x2, channel + 2.1), turn)
-    rect(top, "topmetal2", x1, y - 1.0, x2, turn)
+    rect(top, "topmetal2", x1, y - 1.0, x2, collector_top[net])
+    via_array(top, "topvia2", 0.9, 2.0, x1 + 0.5, collector_top[net] - COLLECTOR_W + 0.5, x2 - 0.5,
+              collector_top[net] - 0.5)
     rect(top, "topmetal1", x1, y - 0.95, x2, y + 0.95)
     via_array(top, "topvia2", 0.9, 2.0, x1 + 0.5, y - 0.45, x2 - 0.5, y + 0.45)
     via_array(top, "topvia1", 0.42, 0.84, x1 + 0.42, y - 0.21, x2 - 0.42, y + 0.21)
@@ -603,7 +594,7 @@ for net in ARRAY_NETS:
         rect(top, metal, x1, y - 0.32, x2, y + 0.32)
     via_array(top, "via3", 0.19, 0.41, x1 + 0.1, y - 0.32, x2 - 0.1, y + 0.32)
     via_array(top, "via4", 0.19, 0.41, x1 + 0.1, y - 0.32, x2 - 0.1, y + 0.32)
-    feed_x[net] = (x1 + x2) / 2
+    feed_x[net] = middle
     reach[net] += [x1, x2]
 
 # ---------------------------------------------------------------- core channel
