@@ -7,6 +7,14 @@
 # bulk and pair of diffusion nets. W, ng, junction areas and perimeters are
 # summed. Devices whose terminals are all one net are dropped. Every other
 # line, parasitic capacitors included, is kept as it is.
+#
+# Before that, the bit nodes of the capacitor arrays are joined. A bit node is
+# a net that touches nothing but MIM plates, parasitic capacitors and one
+# diffusion of one MOS whose gate is a code line b0 to b4. The bit nodes with
+# the same code line, the same net on the MIMs' other plates and the same
+# switch type, source and bulk are one bit of one side of one array, and they
+# become one net: their MIMs lie in parallel, their switches merge as fingers
+# do, and a parasitic capacitor between two of them is dropped.
 import re
 import sys
 
@@ -27,6 +35,88 @@ def parameters(text, line):
         if key not in values:
             raise ValueError(f"no {key} in: {line}")
     return values
+
+
+CODE_LINE = re.compile(r"^b[0-4]$")
+MIM = re.compile(r"^(X\S+) (\S+) (\S+) (cap_cmim) (.*)$")
+
+
+def ports(lines):
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            return set(fields[2:])
+    return set()
+
+
+def bit_nodes(lines):
+    """Map every bit node to the name of the joined node of its bit."""
+    touches = {}  # net: list of (kind, device key or other plate)
+
+    def touch(net, what):
+        touches.setdefault(net, []).append(what)
+
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        mos = MOS.match(line)
+        mim = MIM.match(line)
+        if mos:
+            name, d, g, s, b, model, rest = mos.groups()
+            size = parameters(rest, line)
+            for net, other in ((d, s), (s, d)):
+                touch(net, ("diffusion", g, other, b, model, round(size["l"] * 1e9)))
+            touch(g, ("gate",))
+            touch(b, ("bulk",))
+        elif mim:
+            _, top, bottom, _, _ = mim.groups()
+            touch(top, ("mim", bottom))
+            touch(bottom, ("mim", top))
+        elif fields[0][0] in "Cc" and len(fields) >= 4:
+            touch(fields[1], ("parasitic",))
+            touch(fields[2], ("parasitic",))
+        elif fields[0][0] in "Xx":
+            for net in [field for field in fields[1:] if "=" not in field][:-1]:
+                touch(net, ("other",))
+        else:
+            for net in fields[1:3]:
+                touch(net, ("other",))
+    outside = ports(lines)
+    groups = {}
+    for net, found in touches.items():
+        kinds = [what[0] for what in found]
+        if net in outside or set(kinds) - {"diffusion", "mim", "parasitic"}:
+            continue
+        diffusions = [what for what in found if what[0] == "diffusion"]
+        plates = {what[1] for what in found if what[0] == "mim"}
+        if len(diffusions) != 1 or len(plates) != 1 or not CODE_LINE.match(diffusions[0][1]):
+            continue
+        _, gate, source, bulk, model, length = diffusions[0]
+        groups.setdefault((gate, plates.pop(), source, bulk, model, length), []).append(net)
+    joined = {}
+    for (gate, plate, *_), nets in sorted(groups.items()):
+        name = f"{plate}_{gate}_bit"
+        while name in touches:
+            name += "_"
+        joined.update({net: name for net in nets})
+    return joined
+
+
+def rename(lines, joined):
+    """The lines with every bit node renamed, capacitors within one bit node dropped."""
+    out = []
+    for line in lines:
+        fields = line.rstrip("\n").split()
+        if not fields or fields[0][0] in "*.+" or not any(field in joined for field in fields):
+            out.append(line.rstrip("\n"))
+            continue
+        fields = [joined.get(field, field) if i > 0 and "=" not in field else field
+                  for i, field in enumerate(fields)]
+        if fields[0][0] in "Cc" and fields[1] == fields[2]:
+            continue
+        out.append(" ".join(fields))
+    return out
 
 
 def merge(lines):
@@ -88,15 +178,17 @@ def main():
             not any(line.lower().startswith(".ends") for line in lines):
         raise SystemExit(f"{source}: no complete subcircuit")
     try:
-        out = merge(lines)
+        joined = bit_nodes(lines)
+        out = merge(rename(lines, joined))
     except ValueError as error:
         raise SystemExit(f"{source}: {error}")
-    out.insert(0, "* fingers merged by scripts/merge_fingers.py")
+    out.insert(0, "* bit nodes joined and fingers merged by scripts/merge_fingers.py")
     with open(target, "w") as handle:
         handle.write("\n".join(out) + "\n")
     before = sum(1 for line in lines if MOS.match(line.rstrip("\n")))
     after = sum(1 for line in out if MOS.match(line))
-    print(f"{target}: {before} MOS fingers merged into {after} devices")
+    print(f"{target}: {len(joined)} bit nodes joined into {len(set(joined.values()))}, "
+          f"{before} MOS fingers merged into {after} devices")
 
 
 if __name__ == "__main__":

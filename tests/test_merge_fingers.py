@@ -55,3 +55,50 @@ def test_garbled_transistor_fails(tmp_path):
     assert result.returncode != 0
     assert "unreadable transistor" in result.stderr
     assert not out.exists()
+
+
+def test_bit_nodes_of_one_bit_and_side_join(tmp_path):
+    result, out = run("merge_bits.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    found = devices(text)
+    # u1 and u2 (b1, p side) are one node, the second switch drawn source first
+    merged = found["X3"].split()
+    assert merged[1:6] == ["p_b1_bit", "b1", "vss", "vss", "sg13_lv_nmos"]
+    for size in ("w=3u", "ng=2", "ad=1p", "as=1p", "pd=8u", "ps=8u", "l=0.13u"):
+        assert size in merged
+    assert "X5" not in found
+    assert found["X2"].split()[1:3] == ["p", "p_b1_bit"] and found["X4"].split()[1:3] == ["p", "p_b1_bit"]
+    # the n side of the same bit is a node of its own
+    assert found["X7"].split()[1] == "n_b1_bit" and "ng=2" in found["X7"].split()
+    # a bit of one unit keeps its switch alone
+    assert found["X1"].split()[1] == "p_b0_bit" and "ng=1" in found["X1"].split()
+    assert "2 bit nodes" not in result.stdout and "5 bit nodes joined into 3" in result.stdout
+
+
+def test_capacitors_within_a_bit_dropped_others_follow(tmp_path):
+    _, out = run("merge_bits.spice", tmp_path)
+    text = out.read_text()
+    assert "Cw0" not in text
+    assert "Cw1 p_b1_bit vss 2e-15" in text and "Cw2 p_b1_bit vss 1e-15" in text
+    assert "Cw3 p_b0_bit p_b1_bit 4e-16" in text and "Cw4 p n 5e-15" in text
+
+
+def test_nets_that_are_not_bit_nodes_stay(tmp_path):
+    _, out = run("merge_bits.spice", tmp_path)
+    found = devices(out.read_text())
+    # gate not a code line, a resistor on the node, two switches on one node
+    assert found["X11"].split()[1] == "d0"
+    assert found["X13"].split()[1] == "d1" and found["X14"].split()[1] == "d1"
+    assert found["X16"].split()[1] == "d2" and found["X17"].split()[1] == "d2"
+
+
+def test_a_port_is_never_a_bit_node(tmp_path):
+    case = tmp_path / "named.spice"
+    case.write_text(".subckt named p x1p0 b1 vss\nX0 p x1p0 cap_cmim l=9u w=9u\n"
+                    "X1 x1p0 b1 vss vss sg13_lv_nmos ad=0.5p pd=4u as=0.5p ps=4u w=1.5u l=0.13u\n.ends named\n")
+    out = tmp_path / "sim.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), str(case), str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "_bit" not in out.read_text() and "0 bit nodes" in result.stdout
