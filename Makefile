@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout sim-netlist layout-picture plots flow test calibrate signoff clean model-runs records
+.PHONY: all cosim layout sim-netlist layout-picture plots flow test calibrate signoff clean model-runs records array-steps
 
 all: cosim sim-netlist
 
@@ -23,6 +23,12 @@ sim-netlist: layout
 	signoff extract signoff/core.toml core -D sim= --to build/magic
 	mkdir -p build/extracted
 	python3 scripts/merge_fingers.py build/magic/core.spice build/extracted/core_sim.spice
+
+# bit steps of the drawn arrays in AC at tt, on Magic's extraction and on the
+# netlist with each bit's unit switches joined, committed
+array-steps: sim-netlist
+	python3 scripts/merge_fingers.py --join-bits build/magic/core.spice build/extracted/core_joined.spice
+	python3 scripts/array_steps.py build/magic/core.spice build/extracted/core_joined.spice build/array_steps doc/records/array_steps.csv
 
 # datasheet curves from the last sign-off run and the model records, committed
 plots:

@@ -3,12 +3,15 @@
 # Simulated netlist of an extraction, fingers merged
 # ============================================================================
 # Reads the flat netlist that `signoff extract` writes and writes it again
-# with the fingers of each MOS merged into one instance: same model, L, gate,
-# bulk and pair of diffusion nets. W, ng, junction areas and perimeters are
-# summed. Devices whose terminals are all one net are dropped. Every other
+# with the fingers of each MOS merged into one instance: same model, L, finger
+# width, gate, bulk and pair of diffusion nets. The instance is m copies of
+# the mean finger, so that junction areas and perimeters add up as extracted. Devices whose terminals are all one net are dropped. Every other
 # line, parasitic capacitors included, is kept as it is.
 #
-# Before that, the bit nodes of the capacitor arrays are joined. A bit node is
+# With --join-bits, the bit nodes of the capacitor arrays are joined first.
+# The sign-off command takes a netlist to simulate only where it matches the
+# schematic, which has a bit node per unit, so the joined netlist serves the
+# merge check of the array steps and not the benches. A bit node is
 # a net that touches nothing but MIM plates, parasitic capacitors and one
 # diffusion of one MOS whose gate is a code line b0 to b4. The bit nodes with
 # the same code line, the same net on the MIMs' other plates and the same
@@ -49,8 +52,8 @@ def ports(lines):
     return set()
 
 
-def bit_nodes(lines):
-    """Map every bit node to the name of the joined node of its bit."""
+def bit_groups(lines):
+    """The bit nodes of each bit, keyed by code line, plate net, switch source, bulk, model and L."""
     touches = {}  # net: list of (kind, device key or other plate)
 
     def touch(net, what):
@@ -94,6 +97,12 @@ def bit_nodes(lines):
             continue
         _, gate, source, bulk, model, length = diffusions[0]
         groups.setdefault((gate, plates.pop(), source, bulk, model, length), []).append(net)
+    return groups, set(touches)
+
+
+def bit_nodes(lines):
+    """Map every bit node to the name of the joined node of its bit."""
+    groups, touches = bit_groups(lines)
     joined = {}
     for (gate, plate, *_), nets in sorted(groups.items()):
         name = f"{plate}_{gate}_bit"
@@ -149,12 +158,13 @@ def merge(lines):
             d, s = s, d
             size["ad"], size["as"] = size["as"], size["ad"]
             size["pd"], size["ps"] = size["ps"], size["pd"]
-        key = (model, round(size["l"] * 1e9), d, g, s, b)
+        fingers = round(size.get("ng", 1))
+        key = (model, round(size["l"] * 1e9), d, g, s, b, round(size["w"] / fingers * 1e9))
         if key not in devices:
             devices[key] = dict(name=name, ng=0, **{k: 0.0 for k in SUMMED})
             kept.append(key)
         device = devices[key]
-        device["ng"] += round(size.get("ng", 1))
+        device["ng"] += fingers
         for k in SUMMED:
             device[k] += size[k]
     out = []
@@ -162,23 +172,31 @@ def merge(lines):
         if isinstance(item, str):
             out.append(item)
             continue
-        model, l_nm, d, g, s, b = item
+        model, l_nm, d, g, s, b, _ = item
         dev = devices[item]
-        out.append(f"{dev['name']} {d} {g} {s} {b} {model} w={dev['w'] * 1e6:.6g}u l={l_nm / 1e3:g}u "
-                   f"ng={dev['ng']} ad={dev['ad'] * 1e12:.6g}p as={dev['as'] * 1e12:.6g}p "
-                   f"pd={dev['pd'] * 1e6:.6g}u ps={dev['ps'] * 1e6:.6g}u pre_layout=0")
+        # m copies of the mean finger: the model's own finger count (ng) would
+        # share diffusions that the extraction has already split
+        m = dev["ng"]
+        out.append(f"{dev['name']} {d} {g} {s} {b} {model} w={dev['w'] / m * 1e6:.6g}u l={l_nm / 1e3:g}u "
+                   f"ng=1 m={m} ad={dev['ad'] / m * 1e12:.6g}p as={dev['as'] / m * 1e12:.6g}p "
+                   f"pd={dev['pd'] / m * 1e6:.6g}u ps={dev['ps'] / m * 1e6:.6g}u pre_layout=0")
     return out
 
 
 def main():
-    source, target = sys.argv[1:3]
+    arguments = sys.argv[1:]
+    join = "--join-bits" in arguments
+    arguments = [argument for argument in arguments if argument != "--join-bits"]
+    if len(arguments) != 2:
+        raise SystemExit("usage: merge_fingers.py [--join-bits] SOURCE TARGET")
+    source, target = arguments
     with open(source) as handle:
         lines = handle.readlines()
     if not any(line.lower().startswith(".subckt") for line in lines) or \
             not any(line.lower().startswith(".ends") for line in lines):
         raise SystemExit(f"{source}: no complete subcircuit")
     try:
-        joined = bit_nodes(lines)
+        joined = bit_nodes(lines) if join else {}
         out = merge(rename(lines, joined))
     except ValueError as error:
         raise SystemExit(f"{source}: {error}")

@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def run(case, tmp_path):
+def run(case, tmp_path, *options):
     out = tmp_path / "sim.spice"
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"),
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), *options,
                              str(CASES / case), str(out)], capture_output=True, text=True)
     return result, out
 
@@ -28,15 +28,16 @@ def test_fingers_on_one_pair_merge(tmp_path):
     assert result.returncode == 0, result.stderr
     merged = devices(out.read_text())["X0"]
     assert merged.split()[1:6] == ["a", "g", "m", "vss", "sg13_lv_nmos"]
-    # the second finger has drain and source swapped, so its areas too
-    for size in ("w=2u", "ng=2", "ad=0.4p", "as=0.6p", "pd=3.6u", "ps=5.2u", "l=0.5u"):
+    # the second finger has drain and source swapped, so its areas too, and the
+    # merged device is two copies of the mean finger
+    for size in ("w=1u", "ng=1", "m=2", "ad=0.2p", "as=0.3p", "pd=1.8u", "ps=2.6u", "l=0.5u"):
         assert size in merged.split()
 
 
 def test_other_net_or_length_stays_apart(tmp_path):
     _, out = run("merge_small.spice", tmp_path)
     found = devices(out.read_text())
-    assert "ng=1" in found["X2"].split() and found["X2"].split()[1] == "b"
+    assert "m=1" in found["X2"].split() and found["X2"].split()[1] == "b"
     assert "l=1u" in found["X3"].split()
     assert "X5" in found
 
@@ -58,26 +59,26 @@ def test_garbled_transistor_fails(tmp_path):
 
 
 def test_bit_nodes_of_one_bit_and_side_join(tmp_path):
-    result, out = run("merge_bits.spice", tmp_path)
+    result, out = run("merge_bits.spice", tmp_path, "--join-bits")
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     found = devices(text)
     # u1 and u2 (b1, p side) are one node, the second switch drawn source first
     merged = found["X3"].split()
     assert merged[1:6] == ["p_b1_bit", "b1", "vss", "vss", "sg13_lv_nmos"]
-    for size in ("w=3u", "ng=2", "ad=1p", "as=1p", "pd=8u", "ps=8u", "l=0.13u"):
+    for size in ("w=1.5u", "m=2", "ad=0.5p", "as=0.5p", "pd=4u", "ps=4u", "l=0.13u"):
         assert size in merged
     assert "X5" not in found
     assert found["X2"].split()[1:3] == ["p", "p_b1_bit"] and found["X4"].split()[1:3] == ["p", "p_b1_bit"]
     # the n side of the same bit is a node of its own
-    assert found["X7"].split()[1] == "n_b1_bit" and "ng=2" in found["X7"].split()
+    assert found["X7"].split()[1] == "n_b1_bit" and "m=2" in found["X7"].split()
     # a bit of one unit keeps its switch alone
-    assert found["X1"].split()[1] == "p_b0_bit" and "ng=1" in found["X1"].split()
+    assert found["X1"].split()[1] == "p_b0_bit" and "m=1" in found["X1"].split()
     assert "2 bit nodes" not in result.stdout and "5 bit nodes joined into 3" in result.stdout
 
 
 def test_capacitors_within_a_bit_dropped_others_follow(tmp_path):
-    _, out = run("merge_bits.spice", tmp_path)
+    _, out = run("merge_bits.spice", tmp_path, "--join-bits")
     text = out.read_text()
     assert "Cw0" not in text
     assert "Cw1 p_b1_bit vss 2e-15" in text and "Cw2 p_b1_bit vss 1e-15" in text
@@ -85,7 +86,7 @@ def test_capacitors_within_a_bit_dropped_others_follow(tmp_path):
 
 
 def test_nets_that_are_not_bit_nodes_stay(tmp_path):
-    _, out = run("merge_bits.spice", tmp_path)
+    _, out = run("merge_bits.spice", tmp_path, "--join-bits")
     found = devices(out.read_text())
     # gate not a code line, a resistor on the node, two switches on one node
     assert found["X11"].split()[1] == "d0"
@@ -98,7 +99,27 @@ def test_a_port_is_never_a_bit_node(tmp_path):
     case.write_text(".subckt named p x1p0 b1 vss\nX0 p x1p0 cap_cmim l=9u w=9u\n"
                     "X1 x1p0 b1 vss vss sg13_lv_nmos ad=0.5p pd=4u as=0.5p ps=4u w=1.5u l=0.13u\n.ends named\n")
     out = tmp_path / "sim.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), "--join-bits",
+                             str(case), str(out)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "_bit" not in out.read_text() and "0 bit nodes" in result.stdout
+
+
+def test_bit_nodes_stay_without_the_option(tmp_path):
+    result, out = run("merge_bits.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "_bit " not in out.read_text() and "0 bit nodes" in result.stdout
+    assert devices(out.read_text())["X3"].split()[1] == "u1"
+
+
+def test_fingers_of_other_widths_stay_apart(tmp_path):
+    case = tmp_path / "widths.spice"
+    case.write_text(".subckt widths a g vss\n"
+                    "X0 a g vss vss sg13_lv_nmos ad=0.2p pd=1.8u as=0.2p ps=1.8u w=1u l=0.5u\n"
+                    "X1 a g vss vss sg13_lv_nmos ad=0.4p pd=3.6u as=0.4p ps=3.6u w=2u l=0.5u\n.ends widths\n")
+    out = tmp_path / "sim.spice"
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), str(case), str(out)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "_bit" not in out.read_text() and "0 bit nodes" in result.stdout
+    found = devices(out.read_text())
+    assert "w=1u" in found["X0"].split() and "w=2u" in found["X1"].split()

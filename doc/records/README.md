@@ -19,5 +19,8 @@ The files are listed below.
 | two_tone_inband.csv | two equal tones at 1.0 and 1.2 MHz, the products at 0.8 and 1.4 MHz against the 1 MHz tone at the output |
 | calibration_histogram.csv | edge error after calibration over 1000 draws of the master frequency (Gaussian, 1.0 percent sigma, fixed seed), in 0.5 percent bins |
 | calibration_summary.csv | codes reached, worst edge errors and the share of draws within 4 percent |
+| array_steps.csv | each drawn array's step per bit in ideal LSB at 2.55 MHz and tt, on Magic's extraction (unjoined) and on the netlist with each bit's unit switches joined, and the joined netlist's worst difference at codes 0, 14 and 31 |
 
 Tone levels are peak differential at the source, 2 kohm differential. The calibration record picks each draw's code with a reference of the tuning logic's search (count of 16 MHz cycles over 16 master periods, from 1, with a random first-edge phase), run on the master model's frequency per code, and `reference_search_agrees` says whether that reference gives the bench's code at the nominal master. A status column says met or missed against the 4 percent edge, the 25 percent span and the 0.05 percent step change, and a miss stays in the record.
+
+array_steps.csv does not come from the model. It was made from the extracted core with `make array-steps`, which joins each bit's unit switches with `scripts/merge_fingers.py --join-bits` and runs `scripts/array_steps.py`. Each array is driven on its own, differentially about 0.6 V, with its bit nodes free, every other net on a DC source and the code lines static. A bit's step is given per unit of the bit, so 1 is the ideal step, and the status is met where every bit lies within 0.1 of it and the joined netlist within 0.1 percent of Magic's.
