@@ -447,6 +447,7 @@ COLUMN_WIDTH = SIDE + 9.95
 # collectors from the grid down, the two sides of an array side by side
 ARRAY_NETS = [net for p, n, _, _ in ARRAYS.values() for net in (p, n)]
 COLLECTOR_W, COLLECTOR_GAP = 6.0, 2.0
+ARRAY_PITCH = 4
 FEED_W = 8.0
 
 
@@ -521,15 +522,21 @@ SIGNALS = ["v1p", "v1n", "x2p", "x2n", "v3p", "v3n", "x2ap", "x2an", "ap", "an",
 quiet = [net for net in PORTS if net not in SIGNALS]
 quiet += sorted(({net for _, _, net, _ in stubs} | set(LINES)) - set(PORTS) - set(SIGNALS))
 # Every signal track is flanked by quiet ones, so the differential nodes see
-# wiring capacitance to ground rather than to each other.
-core_nets = [quiet.pop(0)]
+# wiring capacitance to ground rather than to each other. The array nets take
+# the tracks nearest the row, four apart, so that each can carry a TopMetal1
+# strap along the row. A slot left without a quiet net stays empty.
+slots = [quiet.pop(0)]
+for net in ARRAY_NETS:
+    slots += [net] + [quiet.pop(0) if quiet else None for _ in range(ARRAY_PITCH - 1)]
 for net in SIGNALS:
-    core_nets += [net, quiet.pop(0)]
-core_nets += quiet
+    if net not in ARRAY_NETS:
+        slots += [net, quiet.pop(0) if quiet else None]
+slots += quiet
+core_nets = [net for net in slots if net]
 CORE_PITCH = 1.0
 core_base = max(cell.height for cell, _ in row) + 2.0
-core_track = {net: core_base + i * CORE_PITCH for i, net in enumerate(core_nets)}
-core_top = core_base + len(core_nets) * CORE_PITCH
+core_track = {net: core_base + i * CORE_PITCH for i, net in enumerate(slots) if net}
+core_top = core_base + len(slots) * CORE_PITCH
 collector_top = {net: core_top + 6.0 + (len(ARRAY_NETS) - i) * (COLLECTOR_W + COLLECTOR_GAP)
                  for i, net in enumerate(ARRAY_NETS)}
 grid_base = max(collector_top.values()) + COLLECTOR_GAP + 0.6
@@ -539,6 +546,7 @@ grid_width = (COLUMNS + 2) * COLUMN_WIDTH
 x0 = snap((row_width - grid_width) / 2)
 column_x = [x0 + column * COLUMN_WIDTH for column in range(COLUMNS + 2)]
 reach = {net: [] for net in core_nets}
+crossing = []  # Metal4 lines across the core channel
 strap_extent = {net: [] for net in ARRAY_NETS}
 for column, x in enumerate(column_x):
     straps = strap_sides(column)
@@ -562,6 +570,7 @@ for column, x in enumerate(column_x):
         vertical(top, "metal4", x + LINE_X[net], core_track[net], grid_top)
         via(top, "via3", x + LINE_X[net], core_track[net])
         reach[net].append(x + LINE_X[net])
+        crossing.append(x + LINE_X[net])
     for net, (x1, x2) in straps.items():
         bottom = collector_top[net] - COLLECTOR_W
         rect(top, "topmetal2", x + x1, bottom, x + x2, grid_top)
@@ -602,6 +611,47 @@ for px, py, net, metal in stubs:
     vertical(top, metal, px, py, core_track[net])
     via(top, "via2", px, core_track[net])
     reach[net].append(px)
+
+# Each array net's track is shunted by a TopMetal1 strap from its feed to its
+# farthest stub, joined to the track through a stack of vias beside every stub,
+# clear of the gate lines that cross the channel on Metal4.
+STACK = 5.0
+
+
+def clear(x1, x2):
+    return all(line + 0.31 <= x1 or line - 0.31 >= x2 for line in crossing)
+
+
+def row_stack(net, px):
+    y = core_track[net]
+    for shift in sorted((0.5 * k for k in range(-30, 31)), key=abs):
+        x1 = snap(px - STACK / 2 + shift)
+        if clear(x1, x1 + STACK):
+            break
+    else:
+        raise SystemExit(f"no room for the stack of {net} at {px:.1f}")
+    x2 = x1 + STACK
+    for metal in ("metal3", "metal4", "metal5"):
+        rect(top, metal, x1, y - 0.32, x2, y + 0.32)
+    via_array(top, "via3", 0.19, 0.41, x1 + 0.1, y - 0.32, x2 - 0.1, y + 0.32)
+    via_array(top, "via4", 0.19, 0.41, x1 + 0.1, y - 0.32, x2 - 0.1, y + 0.32)
+    via_array(top, "topvia1", 0.42, 0.84, x1 + 0.42, y - 0.21, x2 - 0.42, y + 0.21)
+    return x1, x2
+
+
+for net in ARRAY_NETS:
+    ends = [feed_x[net] - FEED_W / 2, feed_x[net] + FEED_W / 2]
+    # stubs closer than a stack share one
+    groups = []
+    for px in sorted(px for px, _, stub_net, _ in stubs if stub_net == net):
+        if groups and px - groups[-1][0] < STACK + 1.0:
+            groups[-1].append(px)
+        else:
+            groups.append([px])
+    for group in groups:
+        ends += row_stack(net, (group[0] + group[-1]) / 2)
+    rect(top, "topmetal1", min(ends), core_track[net] - 1.15, max(ends), core_track[net] + 1.15)
+    reach[net] += ends
 for net in core_nets:
     xs = reach[net] or [-2.0]
     x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 1.0)
