@@ -446,7 +446,7 @@ STRAPS = ((SIDE + 0.35, SIDE + 2.35), (SIDE + 6.35, SIDE + 8.35))
 COLUMN_WIDTH = SIDE + 9.95
 # collectors from the grid down, the two sides of an array side by side
 ARRAY_NETS = [net for p, n, _, _ in ARRAYS.values() for net in (p, n)]
-COLLECTOR_W, COLLECTOR_GAP = 6.0, 2.0
+COLLECTOR_W, COLLECTOR_GAP, SHIELD_W = 6.0, 2.0, 2.0
 ARRAY_PITCH = 4
 FEED_W = 8.0
 
@@ -523,11 +523,14 @@ quiet = [net for net in PORTS if net not in SIGNALS]
 quiet += sorted(({net for _, _, net, _ in stubs} | set(LINES)) - set(PORTS) - set(SIGNALS))
 # Every signal track is flanked by quiet ones, so the differential nodes see
 # wiring capacitance to ground rather than to each other. The array nets take
-# the tracks nearest the row, four apart, so that each can carry a TopMetal1
-# strap along the row. A slot left without a quiet net stays empty.
+# the tracks nearest the row, four apart and six between arrays, so that each
+# can carry a TopMetal1 strap along the row. A slot left without a quiet net
+# stays empty.
 slots = [quiet.pop(0)]
-for net in ARRAY_NETS:
-    slots += [net] + [quiet.pop(0) if quiet else None for _ in range(ARRAY_PITCH - 1)]
+for i, net in enumerate(ARRAY_NETS):
+    # two more tracks between arrays than between the sides of one
+    gap = ARRAY_PITCH - 1 + (2 if i % 2 else 0)
+    slots += [net] + [quiet.pop(0) if quiet else None for _ in range(gap)]
 for net in SIGNALS:
     if net not in ARRAY_NETS:
         slots += [net, quiet.pop(0) if quiet else None]
@@ -537,9 +540,20 @@ CORE_PITCH = 1.0
 core_base = max(cell.height for cell, _ in row) + 2.0
 core_track = {net: core_base + i * CORE_PITCH for i, net in enumerate(slots) if net}
 core_top = core_base + len(slots) * CORE_PITCH
-collector_top = {net: core_top + 6.0 + (len(ARRAY_NETS) - i) * (COLLECTOR_W + COLLECTOR_GAP)
-                 for i, net in enumerate(ARRAY_NETS)}
-grid_base = max(collector_top.values()) + COLLECTOR_GAP + 0.6
+# The collectors of one array lie side by side between two vss shields, so
+# that each side sees its own array's other side and a shield, never another
+# array, whose coupling would tie the master to the section.
+collector_top, shield_top = {}, []
+level = core_top + 6.0
+for net in [None] + ARRAY_NETS[::-1]:
+    if net is None or net in [n for _, n, _, _ in ARRAYS.values()]:
+        shield_top.append(level + SHIELD_W)
+        level += SHIELD_W + COLLECTOR_GAP
+    if net:
+        collector_top[net] = level + COLLECTOR_W
+        level += COLLECTOR_W + COLLECTOR_GAP
+shield_top.append(level + SHIELD_W)
+grid_base = level + SHIELD_W + COLLECTOR_GAP + 0.6
 grid_top = grid_base + (ROWS + 1) * SLOT_Y + SIDE
 
 grid_width = (COLUMNS + 2) * COLUMN_WIDTH
@@ -547,6 +561,7 @@ x0 = snap((row_width - grid_width) / 2)
 column_x = [x0 + column * COLUMN_WIDTH for column in range(COLUMNS + 2)]
 reach = {net: [] for net in core_nets}
 crossing = []  # Metal4 lines across the core channel
+vss_lines = []
 strap_extent = {net: [] for net in ARRAY_NETS}
 for column, x in enumerate(column_x):
     straps = strap_sides(column)
@@ -571,6 +586,7 @@ for column, x in enumerate(column_x):
         via(top, "via3", x + LINE_X[net], core_track[net])
         reach[net].append(x + LINE_X[net])
         crossing.append(x + LINE_X[net])
+    vss_lines.append(x + LINE_X["vss"])
     for net, (x1, x2) in straps.items():
         bottom = collector_top[net] - COLLECTOR_W
         rect(top, "topmetal2", x + x1, bottom, x + x2, grid_top)
@@ -586,6 +602,12 @@ FEED_GAP = {}
 for i, (p, n, _, _) in enumerate(reversed(list(ARRAYS.values()))):
     FEED_GAP[p] = COLUMNS // 2 - 4 + i
     FEED_GAP[n] = COLUMNS // 2 + 4 - i
+for level in shield_top:
+    rect(top, "topmetal1", column_x[0], level - SHIELD_W, column_x[-1] + COLUMN_WIDTH, level)
+    for line in vss_lines:
+        via(top, "via4", line, level - SHIELD_W / 2)
+        rect(top, "metal5", line - 0.31, level - SHIELD_W / 2 - 0.31, line + 0.31, level - SHIELD_W / 2 + 0.31)
+        rect(top, "topvia1", line - 0.21, level - SHIELD_W / 2 - 0.21, line + 0.21, level - SHIELD_W / 2 + 0.21)
 feed_x = {}
 for net in ARRAY_NETS:
     rect(top, "topmetal1", min(strap_extent[net]) - 0.5, collector_top[net] - COLLECTOR_W,
