@@ -3,10 +3,21 @@
 # Simulated netlist of an extraction, fingers merged
 # ============================================================================
 # Reads the flat netlist that `signoff extract` writes and writes it again
-# with the fingers of each MOS merged into one instance: same model, L, gate,
-# bulk and pair of diffusion nets. W, ng, junction areas and perimeters are
-# summed. Devices whose terminals are all one net are dropped. Every other
+# with the fingers of each MOS merged into one instance: same model, L, finger
+# width, gate, bulk and pair of diffusion nets. The instance is m copies of
+# the mean finger, so that junction areas and perimeters add up as extracted. Devices whose terminals are all one net are dropped. Every other
 # line, parasitic capacitors included, is kept as it is.
+#
+# With --join-bits, the bit nodes of the capacitor arrays are joined first.
+# The sign-off command takes a netlist to simulate only where it matches the
+# schematic, which has a bit node per unit, so the joined netlist serves the
+# merge check of the array steps and not the benches. A bit node is
+# a net that touches nothing but MIM plates, parasitic capacitors and one
+# diffusion of one MOS whose gate is a code line b0 to b4. The bit nodes with
+# the same code line, the same net on the MIMs' other plates and the same
+# switch type, source and bulk are one bit of one side of one array, and they
+# become one net: their MIMs lie in parallel, their switches merge as fingers
+# do, and a parasitic capacitor between two of them is dropped.
 import re
 import sys
 
@@ -27,6 +38,94 @@ def parameters(text, line):
         if key not in values:
             raise ValueError(f"no {key} in: {line}")
     return values
+
+
+CODE_LINE = re.compile(r"^b[0-4]$")
+MIM = re.compile(r"^(X\S+) (\S+) (\S+) (cap_cmim) (.*)$")
+
+
+def ports(lines):
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            return set(fields[2:])
+    return set()
+
+
+def bit_groups(lines):
+    """The bit nodes of each bit, keyed by code line, plate net, switch source, bulk, model and L."""
+    touches = {}  # net: list of (kind, device key or other plate)
+
+    def touch(net, what):
+        touches.setdefault(net, []).append(what)
+
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        mos = MOS.match(line)
+        mim = MIM.match(line)
+        if mos:
+            name, d, g, s, b, model, rest = mos.groups()
+            size = parameters(rest, line)
+            for net, other in ((d, s), (s, d)):
+                touch(net, ("diffusion", g, other, b, model, round(size["l"] * 1e9)))
+            touch(g, ("gate",))
+            touch(b, ("bulk",))
+        elif mim:
+            _, top, bottom, _, _ = mim.groups()
+            touch(top, ("mim", bottom))
+            touch(bottom, ("mim", top))
+        elif fields[0][0] in "Cc" and len(fields) >= 4:
+            touch(fields[1], ("parasitic",))
+            touch(fields[2], ("parasitic",))
+        elif fields[0][0] in "Xx":
+            for net in [field for field in fields[1:] if "=" not in field][:-1]:
+                touch(net, ("other",))
+        else:
+            for net in fields[1:3]:
+                touch(net, ("other",))
+    outside = ports(lines)
+    groups = {}
+    for net, found in touches.items():
+        kinds = [what[0] for what in found]
+        if net in outside or set(kinds) - {"diffusion", "mim", "parasitic"}:
+            continue
+        diffusions = [what for what in found if what[0] == "diffusion"]
+        plates = {what[1] for what in found if what[0] == "mim"}
+        if len(diffusions) != 1 or len(plates) != 1 or not CODE_LINE.match(diffusions[0][1]):
+            continue
+        _, gate, source, bulk, model, length = diffusions[0]
+        groups.setdefault((gate, plates.pop(), source, bulk, model, length), []).append(net)
+    return groups, set(touches)
+
+
+def bit_nodes(lines):
+    """Map every bit node to the name of the joined node of its bit."""
+    groups, touches = bit_groups(lines)
+    joined = {}
+    for (gate, plate, *_), nets in sorted(groups.items()):
+        name = f"{plate}_{gate}_bit"
+        while name in touches:
+            name += "_"
+        joined.update({net: name for net in nets})
+    return joined
+
+
+def rename(lines, joined):
+    """The lines with every bit node renamed, capacitors within one bit node dropped."""
+    out = []
+    for line in lines:
+        fields = line.rstrip("\n").split()
+        if not fields or fields[0][0] in "*.+" or not any(field in joined for field in fields):
+            out.append(line.rstrip("\n"))
+            continue
+        fields = [joined.get(field, field) if i > 0 and "=" not in field else field
+                  for i, field in enumerate(fields)]
+        if fields[0][0] in "Cc" and fields[1] == fields[2]:
+            continue
+        out.append(" ".join(fields))
+    return out
 
 
 def merge(lines):
@@ -59,12 +158,13 @@ def merge(lines):
             d, s = s, d
             size["ad"], size["as"] = size["as"], size["ad"]
             size["pd"], size["ps"] = size["ps"], size["pd"]
-        key = (model, round(size["l"] * 1e9), d, g, s, b)
+        fingers = round(size.get("ng", 1))
+        key = (model, round(size["l"] * 1e9), d, g, s, b, round(size["w"] / fingers * 1e9))
         if key not in devices:
             devices[key] = dict(name=name, ng=0, **{k: 0.0 for k in SUMMED})
             kept.append(key)
         device = devices[key]
-        device["ng"] += round(size.get("ng", 1))
+        device["ng"] += fingers
         for k in SUMMED:
             device[k] += size[k]
     out = []
@@ -72,31 +172,41 @@ def merge(lines):
         if isinstance(item, str):
             out.append(item)
             continue
-        model, l_nm, d, g, s, b = item
+        model, l_nm, d, g, s, b, _ = item
         dev = devices[item]
-        out.append(f"{dev['name']} {d} {g} {s} {b} {model} w={dev['w'] * 1e6:.6g}u l={l_nm / 1e3:g}u "
-                   f"ng={dev['ng']} ad={dev['ad'] * 1e12:.6g}p as={dev['as'] * 1e12:.6g}p "
-                   f"pd={dev['pd'] * 1e6:.6g}u ps={dev['ps'] * 1e6:.6g}u pre_layout=0")
+        # m copies of the mean finger: the model's own finger count (ng) would
+        # share diffusions that the extraction has already split
+        m = dev["ng"]
+        out.append(f"{dev['name']} {d} {g} {s} {b} {model} w={dev['w'] / m * 1e6:.6g}u l={l_nm / 1e3:g}u "
+                   f"ng=1 m={m} ad={dev['ad'] / m * 1e12:.6g}p as={dev['as'] / m * 1e12:.6g}p "
+                   f"pd={dev['pd'] / m * 1e6:.6g}u ps={dev['ps'] / m * 1e6:.6g}u pre_layout=0")
     return out
 
 
 def main():
-    source, target = sys.argv[1:3]
+    arguments = sys.argv[1:]
+    join = "--join-bits" in arguments
+    arguments = [argument for argument in arguments if argument != "--join-bits"]
+    if len(arguments) != 2:
+        raise SystemExit("usage: merge_fingers.py [--join-bits] SOURCE TARGET")
+    source, target = arguments
     with open(source) as handle:
         lines = handle.readlines()
     if not any(line.lower().startswith(".subckt") for line in lines) or \
             not any(line.lower().startswith(".ends") for line in lines):
         raise SystemExit(f"{source}: no complete subcircuit")
     try:
-        out = merge(lines)
+        joined = bit_nodes(lines) if join else {}
+        out = merge(rename(lines, joined))
     except ValueError as error:
         raise SystemExit(f"{source}: {error}")
-    out.insert(0, "* fingers merged by scripts/merge_fingers.py")
+    out.insert(0, "* bit nodes joined and fingers merged by scripts/merge_fingers.py")
     with open(target, "w") as handle:
         handle.write("\n".join(out) + "\n")
     before = sum(1 for line in lines if MOS.match(line.rstrip("\n")))
     after = sum(1 for line in out if MOS.match(line))
-    print(f"{target}: {before} MOS fingers merged into {after} devices")
+    print(f"{target}: {len(joined)} bit nodes joined into {len(set(joined.values()))}, "
+          f"{before} MOS fingers merged into {after} devices")
 
 
 if __name__ == "__main__":
