@@ -289,11 +289,13 @@ def core_nodes(header, netlist, folder, vdd, code):
 def unit_run(header, netlist, folder, vdd):
     """G and excess phase with the output shorted, output admittance with the input at vcm, transfer curve.
 
-    Each unit drives a CMFB amplifier of its own, as on every ladder node.
+    Each unit drives a CMFB amplifier of its own, as on every ladder node, and carries the
+    drawn unit's inner wiring as the undrawn units of the ladder do.
     """
     body = f"""
 .include {header}
 .include {netlist}
+{sd.project_cells("ladder")}
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vosc osc 0 0
@@ -314,6 +316,8 @@ rip vcm iop 1k
 rin vcm ion 1k
 xgo iop ion oop oon fbo vbn vcn vcp vdd 0 gm
 xcmo oop oon vcm fbo vbn vdd 0 cmfb
+xw xg.s1 xg.s2 xg.d1 xg.d2 xg.g1 xg.g2 xg.a1 xg.a2 xg.b1 xg.b2 xg.tail 0 unit_wiring
+xwo xgo.s1 xgo.s2 xgo.d1 xgo.d2 xgo.g1 xgo.g2 xgo.a1 xgo.a2 xgo.b1 xgo.b2 xgo.tail 0 unit_wiring
 vdrive oop oon dc 0 ac 1
 .control
 set num_threads=1

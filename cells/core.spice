@@ -7,7 +7,7 @@
 * ap, an         master node A, to the comparator
 .subckt core v1p v1n v3p v3n x2p x2n vcmfb1 vcmfb3 ap an b4 b3 b2 b1 b0
 + osc_en vbn vbn_m vcn vcp vcm vdd vss
-.param cnom1=3.245p cnoml2=3.035p cnomm=3.98p
+.param cnom1=2.740p cnoml2=3.078p cnomm=3.98p
 * Parasitic shares hold the ladder-level estimates, the wiring that
 * extraction of the drawn core gives each node (differential equivalent),
 * and the share of the units' inner wiring that the extracted master and
@@ -22,16 +22,16 @@ xg23 x2p x2n v3p v3n vcmfb3 vbn vcn vcp vdd vss gm
 xcm1 v1p v1n vcm vcmfb1 vbn vdd vss cmfb
 xcm2 x2p x2n vcm vcmfb2 vbn vdd vss cmfb
 * parasitic share taken off the fixed MIM
-xc1  v1p v1n b4 b3 b2 b1 b0 vss cap_units wu=9.25u cu={0.02*cnom1}
-* 11th unit and trim, 0.60 cnom1 - par1 less 11 units, 37 fF
-xc1f v1p v1n cap_cmim w=9.25u l=9.25u
-xc1t v1p v1n cap_cmim w=4.91u l=4.91u
+xc1  v1p v1n b4 b3 b2 b1 b0 vss cap_units wu=8.5u cu={0.02*cnom1}
+* trim, 0.60 cnom1 - par1 less 9 units, 83 fF
+xc1t v1p v1n cap_cmim w=7.4u l=7.4u
 * phase lead, 38 ohm a side, cancels the gyrator's excess phase at the edge
 xrz1 x2p x2ap vss rppd w=6.3u l=0.8u b=0
 xrz2 x2n x2an vss rppd w=6.3u l=0.8u b=0
-xcl2 x2ap x2an b4 b3 b2 b1 b0 vss cap_units wu=8.94u cu={0.02*cnoml2}
-* trim, 0.60 cnoml2 - par2 less 10 units, 97 fF
-xcl2t x2ap x2an cap_cmim w=7.98u l=7.98u
+xcl2 x2ap x2an b4 b3 b2 b1 b0 vss cap_units wu=9.01u cu={0.02*cnoml2}
+* 10th unit and trim, 0.60 cnoml2 - par2 less 10 units, 34 fF
+xcl2f x2ap x2an cap_cmim w=9.01u l=9.01u
+xcl2t x2ap x2an cap_cmim w=4.69u l=4.69u
 
 * ---------------------------------------------------------------- master
 * two integrators, damping on node A
@@ -42,11 +42,12 @@ xcma ap an vcm vcmfba vbn_m vdd vss cmfb
 xcmb bp bn vcm vcmfbb vbn_m vdd vss cmfb
 xca ap an b4 b3 b2 b1 b0 vss cap_units wu=10.25u cu={0.02*cnomm}
 xcb bp bn b4 b3 b2 b1 b0 vss cap_units wu=10.25u cu={0.02*cnomm}
-* C_A trim, 0.60 cnomm - para less 10 units, 74 fF
-xcat ap an cap_cmim w=6.96u l=6.96u
-* C_B 11th and 12th units, 0.2 percent above 0.60 cnomm - parb
+* C_A 10th unit and trim, 0.60 cnomm - para less 10 units, 25 fF
+xcaf ap an cap_cmim w=10.25u l=10.25u
+xcat ap an cap_cmim w=4.05u l=4.05u
+* C_B 10th unit and trim, 0.60 cnomm - parb less 10 units, 94 fF
 xcbf0 bp bn cap_cmim w=10.25u l=10.25u
-xcbf1 bp bn cap_cmim w=10.25u l=10.25u
+xcbt bp bn cap_cmim w=7.86u l=7.86u
 
 * Undegenerated cross-coupled limiter, 10 uA, in weak inversion. Its
 * conductance stays well above the damping unit's at every corner, so the
@@ -84,7 +85,7 @@ xpbn bn osc_enb vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 * unit switch, the bit's switch over its units
 .param wsu='ws*2*cu*1e12'
 
-* floating fixed part, 10 units
+* floating fixed part, 9 units
 xf0 p n cap_cmim w={wu} l={wu}
 xf1 p n cap_cmim w={wu} l={wu}
 xf2 p n cap_cmim w={wu} l={wu}
@@ -94,7 +95,6 @@ xf5 p n cap_cmim w={wu} l={wu}
 xf6 p n cap_cmim w={wu} l={wu}
 xf7 p n cap_cmim w={wu} l={wu}
 xf8 p n cap_cmim w={wu} l={wu}
-xf9 p n cap_cmim w={wu} l={wu}
 
 * grounded fixed part, six units a side
 xgp0 p vss cap_cmim w={wu} l={wu}

@@ -49,8 +49,19 @@ xc5 outp outn b4 b3 b2 b1 b0 vss cap_array cu={0.02*cnom5} cf={0.60*cnom5-par5} 
 xgt5 outp outn outn outp vcmfb5 vbn vcn vcp vdd vss gm
 xcm5 outp outn vcm vcmfb5 vbn vdd vss cmfb
 
+* inner wiring of the undrawn units and amplifiers, as the drawn leaves extract
+xwin xgin.s1 xgin.s2 xgin.d1 xgin.d2 xgin.g1 xgin.g2 xgin.a1 xgin.a2 xgin.b1 xgin.b2 xgin.tail vss unit_wiring
+xwt1 xgt1.s1 xgt1.s2 xgt1.d1 xgt1.d2 xgt1.g1 xgt1.g2 xgt1.a1 xgt1.a2 xgt1.b1 xgt1.b2 xgt1.tail vss unit_wiring
+xw34 xg34.s1 xg34.s2 xg34.d1 xg34.d2 xg34.g1 xg34.g2 xg34.a1 xg34.a2 xg34.b1 xg34.b2 xg34.tail vss unit_wiring
+xw54 xg54.s1 xg54.s2 xg54.d1 xg54.d2 xg54.g1 xg54.g2 xg54.a1 xg54.a2 xg54.b1 xg54.b2 xg54.tail vss unit_wiring
+xw43 xg43.s1 xg43.s2 xg43.d1 xg43.d2 xg43.g1 xg43.g2 xg43.a1 xg43.a2 xg43.b1 xg43.b2 xg43.tail vss unit_wiring
+xw45 xg45.s1 xg45.s2 xg45.d1 xg45.d2 xg45.g1 xg45.g2 xg45.a1 xg45.a2 xg45.b1 xg45.b2 xg45.tail vss unit_wiring
+xwt5 xgt5.s1 xgt5.s2 xgt5.d1 xgt5.d2 xgt5.g1 xgt5.g2 xgt5.a1 xgt5.a2 xgt5.b1 xgt5.b2 xgt5.tail vss unit_wiring
+xwm3 xcm3.ta xcm3.tb xcm3.ad vss cmfb_wiring
+xwm4 xcm4.ta xcm4.tb xcm4.ad vss cmfb_wiring
+xwm5 xcm5.ta xcm5.tb xcm5.ad vss cmfb_wiring
+
 * wire loads, estimated, with the port shares of the units and arrays here
-* Unit-internal estimates of 2 to 3 fF are dropped, being small against the device capacitance there.
 cw1p   v1p    vss 15f
 cw1n   v1n    vss 15f
 cw3p   v3p    vss 38f
@@ -65,3 +76,26 @@ cw5p   outp   vss 38f
 cw5n   outn   vss 38f
 cwf5   vcmfb5 vss 5f
 .ends ladder
+
+* ---------------------------------------------------------------- estimated inner wiring
+* Each inner net of the drawn compact leaf, with its couplings to other nets
+* taken to vss. The nets are reached by their names inside the instance.
+.subckt unit_wiring s1 s2 d1 d2 g1 g2 a1 a2 b1 b2 tail vss
+cs1   s1   vss 9.3f
+cs2   s2   vss 8.6f
+cd1   d1   vss 9.7f
+cd2   d2   vss 9.2f
+cg1   g1   vss 6.3f
+cg2   g2   vss 6.3f
+ca1   a1   vss 3.0f
+ca2   a2   vss 3.0f
+cb1   b1   vss 4.8f
+cb2   b2   vss 4.7f
+ctail tail vss 9.0f
+.ends unit_wiring
+
+.subckt cmfb_wiring ta tb ad vss
+cta ta vss 1.5f
+ctb tb vss 1.5f
+cad ad vss 1.5f
+.ends cmfb_wiring

@@ -662,8 +662,8 @@ dummy = leaf("dummy", ["vss"], [[nmos(20, 1, 4, "vss", "vss", "vss")]])
 # side capacitance shared by its units, so every unit switch of an array is
 # one finger of one width. Each stands over its own ptap, source tied to it.
 ARRAYS = {  # name: p, n, unit side, differential LSB cu in fF
-    "c1": ("v1p", "v1n", 9.25, 64.9),
-    "cl2": ("x2ap", "x2an", 8.94, 60.7),
+    "c1": ("v1p", "v1n", 8.5, 54.8),
+    "cl2": ("x2ap", "x2an", 9.01, 61.56),
     "ca": ("ap", "an", 10.25, 79.6),
     "cb": ("bp", "bn", 10.25, 79.6),
 }
@@ -757,8 +757,8 @@ def pieces(array, floating, trim):
     return plan
 
 
-PLANS = {"c1": pieces("c1", 11, 4.91), "ca": pieces("ca", 10, 6.96),
-         "cl2": pieces("cl2", 10, 7.98), "cb": pieces("cb", 12, None)}
+PLANS = {"c1": pieces("c1", 9, 7.4), "ca": pieces("ca", 10, 4.05),
+         "cl2": pieces("cl2", 10, 4.69), "cb": pieces("cb", 10, 7.86)}
 
 grid = {}
 for array, plan in PLANS.items():

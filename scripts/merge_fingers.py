@@ -8,6 +8,11 @@
 # the mean finger, so that junction areas and perimeters add up as extracted. Devices whose terminals are all one net are dropped. Every other
 # line, parasitic capacitors included, is kept as it is.
 #
+# Couplings below FOLD_F between two nets other than vss are folded to vss on
+# both nets, summed per net, because thousands of them fill the sparse matrix
+# and cost several times the core's simulation time for under 1 percent of the
+# wiring capacitance.
+#
 # With --join-bits, the bit nodes of the capacitor arrays are joined first.
 # The sign-off command takes a netlist to simulate only where it matches the
 # schematic, which has a bit node per unit, so the joined netlist serves the
@@ -183,6 +188,32 @@ def merge(lines):
     return out
 
 
+FOLD_F = 0.1e-15
+GROUND = "vss"
+VALUE = re.compile(r"^([0-9.eE+-]+)([afpnum]?)$")
+
+
+def fold(lines, limit=FOLD_F):
+    """The lines with every coupling below limit folded to ground, one capacitor a net before .ends."""
+    out, folded = [], {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and len(fields) >= 4 and GROUND not in fields[1:3]:
+            found = VALUE.match(fields[3])
+            if not found:
+                raise ValueError(f"unreadable capacitor: {line}")
+            value = float(found[1]) * SCALE[found[2]]
+            if value < limit:
+                for net in fields[1:3]:
+                    folded[net] = folded.get(net, 0.0) + value
+                continue
+        if fields and fields[0].lower() == ".ends":
+            out += [f"Cfold{index} {net} {GROUND} {value:.6g}" for index, (net, value) in enumerate(sorted(folded.items()))]
+            folded = {}
+        out.append(line)
+    return out
+
+
 def main():
     arguments = sys.argv[1:]
     join = "--join-bits" in arguments
@@ -197,10 +228,10 @@ def main():
         raise SystemExit(f"{source}: no complete subcircuit")
     try:
         joined = bit_nodes(lines) if join else {}
-        out = merge(rename(lines, joined))
+        out = fold(merge(rename(lines, joined)))
     except ValueError as error:
         raise SystemExit(f"{source}: {error}")
-    out.insert(0, "* bit nodes joined and fingers merged by scripts/merge_fingers.py")
+    out.insert(0, "* bit nodes joined, fingers merged and small couplings folded by scripts/merge_fingers.py")
     with open(target, "w") as handle:
         handle.write("\n".join(out) + "\n")
     before = sum(1 for line in lines if MOS.match(line.rstrip("\n")))

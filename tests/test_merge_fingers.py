@@ -123,3 +123,36 @@ def test_fingers_of_other_widths_stay_apart(tmp_path):
     assert result.returncode == 0, result.stderr
     found = devices(out.read_text())
     assert "w=1u" in found["X0"].split() and "w=2u" in found["X1"].split()
+
+
+def capacitors(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("C")}
+
+
+def test_small_couplings_fold_to_ground_on_both_nets(tmp_path):
+    result, out = run("fold_small.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = capacitors(out.read_text())
+    # kept: a coupling above the limit and every capacitor to ground
+    assert found["Cw2"] == ["b", "c", "2.5e-16"]
+    assert found["Cw3"] == ["a", "vss", "5e-17"]
+    assert not {"Cw0", "Cw1", "Cw4"} & set(found)
+    folded = {nets[0]: float(nets[2]) for name, nets in found.items() if name.startswith("Cfold")}
+    assert all(nets[1] == "vss" for name, nets in found.items() if name.startswith("Cfold"))
+    assert folded == pytest.approx({"a": 9e-17, "b": 6e-17, "c": 3e-17}, rel=1e-6)
+
+
+def test_folded_capacitors_stay_inside_the_subcircuit(tmp_path):
+    result, out = run("fold_small.spice", tmp_path)
+    lines = out.read_text().splitlines()
+    assert max(index for index, line in enumerate(lines) if line.startswith("Cfold")) < lines.index(".ends small")
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    case = tmp_path / "garbled.spice"
+    case.write_text((CASES / "fold_small.spice").read_text().replace("0.03f", "0.03q"))
+    out = tmp_path / "sim.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), str(case), str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "unreadable capacitor" in result.stderr + result.stdout
