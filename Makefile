@@ -75,7 +75,7 @@ CROSSING_CORNERS := ss_cold ff_lowrc_hot ff_highrc_hot
 
 crossings: cosim sim-netlist
 	@for corner in $(CROSSING_CORNERS); do \
-	    signoff sim benches/crossings.toml ladder_ac --corner $$corner --out build/crossings/$$corner || exit 1; \
+	    signoff sim benches/records.toml ladder_ac --corner $$corner --out build/crossings/$$corner || exit 1; \
 	done
 	@{ echo "# made by make crossings (benches/ladder_ac.py), extracted core"; \
 	   head -n 1 build/crossings/ss_cold/spec/ladder_ac/ss_cold/ladder_ac.csv; \
