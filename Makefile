@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout sim-netlist layout-picture plots flow test calibrate signoff clean model-runs records crossings
+.PHONY: all cosim layout sim-netlist layout-picture plots flow test calibrate signoff clean model-runs records crossings \
+	mismatch-contributors mismatch-runs mismatch-table
 
 all: cosim sim-netlist
 
@@ -76,6 +77,51 @@ crossings: cosim sim-netlist
 	   for corner in $(CROSSING_CORNERS); do tail -n 1 build/crossings/$$corner/spec/ladder_ac/$$corner/ladder_ac.csv; done; \
 	} > doc/records/crossings.csv
 	@cat doc/records/crossings.csv
+
+# ---------------------------------------------------------------- mismatch contributors
+# The mismatch bench on the extracted core with every device's mismatch drawn
+# (plain), and once for each group of MISMATCH_GROUPS with only that group's
+# mismatch drawn, over the same MISMATCH_N fixed-seed samples at tt. The groups
+# are those of scripts/mismatch_groups.py, joined by +, and must cover every
+# device once. Each configuration is signoff/faithcutoff.toml with the core's
+# extracted netlist replaced, nothing else changed.
+MISMATCH_N      ?= 10
+MISMATCH_GROUPS ?= pair_degen unit_bias cmfb+limiter_start arrays
+MISMATCH_CORES  ?= 2
+MISMATCH_SETUP  := build/mismatch_setup
+
+mismatch-contributors: mismatch-runs
+	$(MAKE) mismatch-table
+
+mismatch-runs: cosim sim-netlist
+	rm -rf build/mismatch $(MISMATCH_SETUP)
+	mkdir -p build/mismatch $(MISMATCH_SETUP)
+	python3 scripts/mismatch_groups.py build/extracted/core_sim.spice $(MISMATCH_SETUP) $(MISMATCH_GROUPS)
+	git rev-parse --short HEAD > $(MISMATCH_SETUP)/commit
+	git status --porcelain -- cells scripts/core_layout.py scripts/merge_fingers.py > $(MISMATCH_SETUP)/changed
+	@for group in $(MISMATCH_GROUPS); do \
+	    sed 's#^extracted = "build/extracted/core_sim.spice"$$#extracted = "$(MISMATCH_SETUP)/'$$group'.spice"#' \
+	        signoff/faithcutoff.toml > $(MISMATCH_SETUP)/$$group.toml; \
+	    test "$$(diff signoff/faithcutoff.toml $(MISMATCH_SETUP)/$$group.toml | grep -c '^>')" = 1 \
+	        || { echo "no single core netlist line to replace in signoff/faithcutoff.toml"; exit 1; }; \
+	done
+	@# A missed row is a figure here, so the status is not read: the table
+	@# needs every sample's ratio and fails without it.
+	@for group in plain $(MISMATCH_GROUPS); do \
+	    config=$(MISMATCH_SETUP)/$$group.toml; test $$group = plain && config=signoff/faithcutoff.toml; \
+	    echo "signoff sim $$config mismatch --corner tt --samples $(MISMATCH_N) --out build/mismatch/$$group"; \
+	    signoff sim $$config mismatch --corner tt --samples $(MISMATCH_N) -j $(MISMATCH_CORES) \
+	        --out build/mismatch/$$group > $(MISMATCH_SETUP)/$$group.log 2>&1; \
+	    tail -n 3 $(MISMATCH_SETUP)/$$group.log; \
+	done
+
+mismatch-table:
+	python3 scripts/mismatch_table.py --samples $(MISMATCH_N) \
+	    --command "make mismatch-contributors MISMATCH_N=$(MISMATCH_N) MISMATCH_GROUPS='$(MISMATCH_GROUPS)'" \
+	    --core "extracted core of commit $$(cat $(MISMATCH_SETUP)/commit)$$(test -s $(MISMATCH_SETUP)/changed && echo ' with uncommitted cell or layout changes')" \
+	    build/mismatch plain $(MISMATCH_GROUPS) > $(MISMATCH_SETUP)/table.csv
+	cp $(MISMATCH_SETUP)/table.csv doc/records/mismatch_contributors.csv
+	@cat doc/records/mismatch_contributors.csv
 
 clean:
 	rm -rf build
