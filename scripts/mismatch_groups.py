@@ -116,7 +116,6 @@ def unit_side(unit):
 
 def place_resistor(ends):
     units = [UNIT.match(n) for n in ends]
-    cmfbs = [CMFB.match(n) for n in ends]
     if len(ends) == 2 and all(units):
         names = {m[1] for m in units}
         parts = sorted(m[2] for m in units)
@@ -135,7 +134,6 @@ def place_resistor(ends):
             return "limiter_start", "master"
     if ends in ({"x2p", "x2ap"}, {"x2n", "x2an"}):
         return "arrays", "section"
-    del cmfbs
     raise Unplaced(f"resistor between {' and '.join(sorted(ends))}")
 
 
@@ -290,7 +288,7 @@ def counts(placed, devices):
 
 
 def main(argv):
-    if len(argv) not in (1,) and len(argv) < 3:
+    if len(argv) == 2 or not argv:
         raise SystemExit("usage: mismatch_groups.py NETLIST [OUTDIR GROUP...]")
     source = Path(argv[0])
     if not source.is_file():
