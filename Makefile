@@ -93,7 +93,7 @@ MISMATCH_SETUP  := build/mismatch_setup
 mismatch-contributors: mismatch-runs
 	$(MAKE) mismatch-table
 
-mismatch-runs: cosim sim-netlist
+mismatch-runs: sim-netlist
 	rm -rf build/mismatch $(MISMATCH_SETUP)
 	mkdir -p build/mismatch $(MISMATCH_SETUP)
 	python3 scripts/mismatch_groups.py build/extracted/core_sim.spice $(MISMATCH_SETUP) $(MISMATCH_GROUPS)

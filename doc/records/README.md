@@ -21,3 +21,13 @@ The files are listed below.
 | calibration_summary.csv | codes reached, worst edge errors and the share of draws within 4 percent |
 
 Tone levels are peak differential at the source, 2 kohm differential. The calibration record picks each draw's code with a reference of the tuning logic's search (count of 16 MHz cycles over 16 master periods, from 1, with a random first-edge phase), run on the master model's frequency per code, and `reference_search_agrees` says whether that reference gives the bench's code at the nominal master. A status column says met or missed against the 4 percent edge, the 25 percent span and the 0.05 percent step change, and a miss stays in the record.
+
+## Mismatch contributors
+
+mismatch_contributors.csv is not a model record. It comes from the mismatch bench on the extracted core at tt and was made with
+
+```
+make mismatch-contributors MISMATCH_N=10
+```
+
+which runs the bench once with every device's mismatch drawn and once for each group of scripts/mismatch_groups.py with only that group's mismatch drawn (mm_ok=0 on every other device of the core), over the same fixed-seed samples, and then `scripts/mismatch_table.py`. Its first line names the command, the number of samples and the core. The bias cell and the comparator keep their mismatch in every run. Switching one device's mismatch off changes the draws of the devices after it, so each group's devices take other values than in the whole run, and the rows are separate estimates, not parts of the same samples.
