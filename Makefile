@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON_EXE ?= python3
 
 .PHONY: all cosim layout sim-netlist layout-picture plots flow test calibrate signoff clean model-runs records crossings \
-	array-steps rc-records mismatch-contributors mismatch-runs mismatch-table
+	array-steps merge-check rc-records mismatch-contributors mismatch-runs mismatch-table
 
 all: cosim sim-netlist
 
@@ -24,12 +24,18 @@ sim-netlist: layout
 	signoff extract signoff/core.toml core -D sim= --to build/magic
 	mkdir -p build/extracted
 	python3 scripts/merge_fingers.py build/magic/core.spice build/extracted/core_sim.spice
-
-# bit steps of the drawn arrays in AC at tt, on Magic's extraction and on the
-# netlist with each bit's unit switches joined, committed
-array-steps: sim-netlist
 	python3 scripts/merge_fingers.py --join-bits build/magic/core.spice build/extracted/core_joined.spice
-	python3 scripts/array_steps.py build/magic/core.spice build/extracted/core_joined.spice build/array_steps doc/records/array_steps.csv
+
+# the joined netlist against the signed-off one in AC at codes 0, 14 and 31
+merge-check: sim-netlist
+	python3 scripts/array_steps.py build/extracted/core_sim.spice build/extracted/core_joined.spice \
+	    build/merge_check build/merge_check.csv
+
+# bit steps of the drawn arrays in AC at tt, on the signed-off netlist and on
+# the netlist with each bit's unit switches joined, committed
+array-steps: sim-netlist
+	python3 scripts/array_steps.py build/extracted/core_sim.spice build/extracted/core_joined.spice \
+	    build/array_steps doc/records/array_steps.csv
 
 # datasheet curves from the last sign-off run and the model records, committed
 plots:

@@ -22,13 +22,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import merge_fingers  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
 FREQ = 2.55e6
 VDD = 1.2
 # name: p, n, nominal differential capacitance (cells/core.spice)
 ARRAYS = {
-    "C1": ("v1p", "v1n", 3.245e-12),
-    "C_L2": ("x2ap", "x2an", 3.035e-12),
+    "C1": ("v1p", "v1n", 2.740e-12),
+    "C_L2": ("x2ap", "x2an", 3.078e-12),
     "C_A": ("ap", "an", 3.98e-12),
     "C_B": ("bp", "bn", 3.98e-12),
 }
