@@ -135,5 +135,29 @@ mismatch-table:
 	cp $(MISMATCH_SETUP)/table.csv doc/records/mismatch_contributors.csv
 	@cat doc/records/mismatch_contributors.csv
 
+# ---------------------------------------------------------------- RC records
+# The core extracted with wire resistance beside its C-only extraction: each
+# array net's series resistance, and the section's admittances at ss_cold at
+# the code that the tuning logic finds on the master's block runs.
+RC_CSV = spec/core_ac/ss_cold/core_ac.csv
+
+rc-records: cosim sim-netlist
+	mkdir -p build/rc
+	sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/core.toml > build/rc/core_rc.toml
+	signoff extract build/rc/core_rc.toml core -D sim= --to build/rc/magic
+	python3 scripts/merge_fingers.py build/rc/magic/core.spice build/rc/core_sim.spice
+	python3 scripts/series_resistance.py build/rc/magic/core.spice doc/records/series_resistance.csv
+	{ sed 's|^netlist = "build/extracted/core_joined.spice"|netlist = "build/rc/core_sim.spice"|' signoff/faithcutoff.toml; \
+	  sed -n '/^# -*  *hot crossings/,$$p' benches/records.toml; } > build/rc/records_rc.toml
+	signoff sim benches/records.toml core_ac --corner ss_cold --out build/rc/c_ss_cold
+	code=$$(tail -n 1 build/rc/c_ss_cold/$(RC_CSV) | cut -d, -f2); \
+	    CORE_AC_CODE=$$code signoff sim build/rc/records_rc.toml core_ac --corner ss_cold --out build/rc/rc_ss_cold
+	@{ echo "# made by make rc-records (benches/core_ac.py) at ss_cold, extracted core, C only and RC"; \
+	   echo "netlist,$$(head -n 1 build/rc/c_ss_cold/$(RC_CSV))"; \
+	   echo "c,$$(tail -n 1 build/rc/c_ss_cold/$(RC_CSV))"; \
+	   echo "rc,$$(tail -n 1 build/rc/rc_ss_cold/$(RC_CSV))"; \
+	} > doc/records/rc_core.csv
+	@cat doc/records/rc_core.csv
+
 clean:
 	rm -rf build

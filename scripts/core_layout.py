@@ -911,13 +911,16 @@ quiet += sorted(({net for _, _, net, _ in stubs} | set(LINES)) - set(PORTS) - se
 # the tracks nearest the row, four apart and six between arrays, so that each
 # can carry a TopMetal1 strap along the row. A slot left without a quiet net
 # stays empty.
+# The section's other nodes carry the units' output currents along the row to
+# the lead and to the ladder, so they are strapped as well.
+STRAPPED = ARRAY_NETS + ["x2p", "x2n", "v3p", "v3n"]
 slots = [quiet.pop(0)]
-for i, net in enumerate(ARRAY_NETS):
+for i, net in enumerate(STRAPPED):
     # two more tracks between arrays than between the sides of one
     gap = ARRAY_PITCH - 1 + (2 if i % 2 else 0)
     slots += [net] + [quiet.pop(0) if quiet else None for _ in range(gap)]
 for net in SIGNALS:
-    if net not in ARRAY_NETS:
+    if net not in STRAPPED:
         slots += [net, quiet.pop(0) if quiet else None]
 slots += quiet
 core_nets = [net for net in slots if net]
@@ -1019,7 +1022,7 @@ for px, py, net, metal in stubs:
     via(top, "via2", px, core_track[net])
     reach[net].append(px)
 
-# Each array net's track is shunted by a TopMetal1 strap from its feed to its
+# Each strapped net's track is shunted by a TopMetal1 strap from its feed to its
 # farthest stub, joined to the track through a stack of vias beside every stub,
 # clear of the gate lines that cross the channel on Metal4.
 STACK = 5.0
@@ -1027,14 +1030,14 @@ STACK = 5.0
 
 def clear(x1, x2, feed):
     lines = all(line + 0.31 <= x1 or line - 0.31 >= x2 for line in crossing)
-    return lines and (feed + FEED_W / 2 + 0.5 <= x1 or feed - FEED_W / 2 - 0.5 >= x2)
+    return lines and (feed is None or feed + FEED_W / 2 + 0.5 <= x1 or feed - FEED_W / 2 - 0.5 >= x2)
 
 
 def row_stack(net, px):
     y = core_track[net]
     for shift in sorted((0.5 * k for k in range(-30, 31)), key=abs):
         x1 = snap(px - STACK / 2 + shift)
-        if clear(x1, x1 + STACK, feed_x[net]):
+        if clear(x1, x1 + STACK, feed_x.get(net)):
             break
     else:
         raise SystemExit(f"no room for the stack of {net} at {px:.1f}")
@@ -1047,8 +1050,8 @@ def row_stack(net, px):
     return x1, x2
 
 
-for net in ARRAY_NETS:
-    ends = [feed_x[net] - FEED_W / 2, feed_x[net] + FEED_W / 2]
+for net in STRAPPED:
+    ends = [feed_x[net] - FEED_W / 2, feed_x[net] + FEED_W / 2] if net in feed_x else []
     # stubs closer than a stack share one
     groups = []
     for px in sorted(px for px, _, stub_net, _ in stubs if stub_net == net):
