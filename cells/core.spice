@@ -29,9 +29,8 @@ xc1t v1p v1n cap_cmim w=7.4u l=7.4u
 xrz1 x2p x2ap vss rppd w=6.3u l=0.8u b=0
 xrz2 x2n x2an vss rppd w=6.3u l=0.8u b=0
 xcl2 x2ap x2an b4 b3 b2 b1 b0 vss cap_units wu=9.01u cu={0.02*cnoml2}
-* 10th unit and trim, 0.60 cnoml2 - par2 less 10 units, 34 fF
-xcl2f x2ap x2an cap_cmim w=9.01u l=9.01u
-xcl2t x2ap x2an cap_cmim w=4.69u l=4.69u
+* trim, 0.60 cnoml2 - par2 less 9 units, 102 fF
+xcl2t x2ap x2an cap_cmim w=8.18u l=8.18u
 
 * ---------------------------------------------------------------- master
 * two integrators, damping on node A

@@ -9,7 +9,7 @@
 .subckt ladder inp inn outp outn b4 b3 b2 b1 b0 osc_en ap an
 + vbn vbn_m vcn vcp vcm vdd vss
 .param cnom2=1.278p cnom3=5.263p cnoml4=3.896p cnom4=0.4453p cnom5=3.229p
-.param par2=0 par3=0.31p parl4=0.12p par4=0 par5=0.42p
+.param par2=0 par3=0.335p parl4=0.12p par4=0 par5=0.42p
 * Parasitic shares are taken off each fixed MIM. par5 includes the next
 * stage's 0.5 pF a side, so the output must be loaded by it.
 

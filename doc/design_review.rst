@@ -172,7 +172,52 @@ The first cut was reviewed once it calibrated at every locked corner. The findin
      - Each unit of the model carries its transfer curve from a DC sweep at the same corner, and the model bench prints the model's HD3 for the 1 MHz, 100 mV peak tone beside the system bench's.
      - model bench (hd3_dbc -53.92 to -56.07 dBc against -50.35 to -52.52 dBc on transistors), two-tone records in doc/records
 
-5 Crossed corners
+5 Findings of the review of the drawn core
+==========================================
+
+The drawn core was reviewed once the model, the logic and the datasheet stood. The findings and their fixes are listed below. Single-bench figures come from `signoff sim` of one bench at one corner on the extracted core, and the rows' figures from the sign-off run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Each drawn unit carried about 200 fF of wiring on its inner nets, one Metal3 track a net across the leaf, which cost about 0.09 dB of ripple at ss_cold and kept the rest of the ladder from being drawn with that leaf.
+     - high
+     - Compact leaves: each half-circuit one stack, the pair in common centroid with dummies, degeneration segments beside the sources, short Metal2 buses between rows. The unit's inner wiring fell from 204.5 to 68.6 fF and the CMFB's from 26.8 to 9.3 fF. The 40 fF aim is missed, because the fingers' own stripes hold most of what is left, and it stays on the open list. The undrawn units and amplifiers of the ladder and the model's unit carry the drawn leaf's inner wiring per net as estimated loads.
+     - inner wiring per unit from the extraction (scripts/inner_wiring.py, README layout table); ripple and span rows with the extracted core
+   * - 26
+     - One switch per bit and side below the grid left each bit node across the grid, 25 to 215 fF in series with an open bit, so the drawn arrays stepped 0.56 to 0.94 LSB and the span had no figure at ss_cold.
+     - high
+     - A switch beside every unit capacitor, 13 um per pF of the unit's side capacitance, with the gate lines along the columns. Every bit of every drawn array steps 0.972 to 0.979 of its ideal step per unit, the same in every bit.
+     - make array-steps (doc/records/array_steps.csv); tuning_span at every corner
+   * - 27
+     - Capacitance-only extraction hid 190 to 300 ohm of series resistance on the array nets.
+     - high
+     - TopMetal2 straps over each column and TopMetal1 collectors fed from the grid's middle, TopMetal1 straps along the channel tracks of the array nets and of X2 and V3. From the feed each array net sees 1.5 to 1.6 ohm against limits of 4.9 to 7.1 ohm. The section's nodes still see 65 to 125 ohm from the units' terminals, through the leaves' port risers and stubs, and the RC records give the loss this adds at ss_cold.
+     - make rc-records (doc/records/series_resistance.csv, doc/records/rc_core.csv); the master at code 14 on the RC extraction is open
+   * - 28
+     - The drawn core held the hot crossing at ff MOS, low R and C, 70 C, 1.14 V only through its inner wiring's loss.
+     - medium
+     - The prototype moved to 0.1 dB of ripple, scaled to 0.3 dB at 2.55 MHz, with the phase leads kept. On the extracted core with the units' inner wiring taken out, the 0.2 dB prototype gave 0.241 and 0.346 dB at ss_cold and at that crossing, and the 0.1 dB prototype 0.153 and 0.230 dB. Attenuation at 5 MHz falls from about 49 to about 46 dB.
+     - make crossings (doc/records/crossings.csv): ladder AC at the calibrated code at ss_cold and at both hot crossings; ripple row at every corner
+   * - 29
+     - A switch per unit grows the simulated core from 176 to 384 transistors and doubles the calibration's time.
+     - high
+     - The sign-off command takes a simulated netlist only where it matches the schematic unit by unit, so the core's own configuration signs off the netlist with every switch, and the filter's configuration simulates the one with each bit's switches and bit nodes joined as a netlist of its own. Couplings below 0.1 fF are folded to ground on both nets. The join stays on the open list as a tool item.
+     - make merge-check in CI (joined against signed-off netlist in AC at codes 0, 14 and 31, within 0.1 percent); CPU minutes printed by .ci/run
+   * - 30
+     - The mismatch bench's eight counted periods ended at 6.3 to 6.5 us in a 6.5 us run, so a master 2 percent slow gave no figure.
+     - medium
+     - The run lasts 7.6 us, which leaves a figure for a master up to 15 percent slow.
+     - mismatch row; a draw with other seeds is not run yet and stays on the open list
+
+6 Crossed corners
 =================
 
 Each block's shortest bench ran once at the crossings below, outside CI, on the schematic. The ripple is the ladder's AC at the code that centres the edge, on the cells as drawn. The other figures come from the cells before the leaf wire loads moved. Every figure not listed held its row.

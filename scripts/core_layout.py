@@ -758,7 +758,7 @@ def pieces(array, floating, trim):
 
 
 PLANS = {"c1": pieces("c1", 9, 7.4), "ca": pieces("ca", 10, 4.05),
-         "cl2": pieces("cl2", 10, 4.69), "cb": pieces("cb", 10, 7.86)}
+         "cl2": pieces("cl2", 9, 8.18), "cb": pieces("cb", 10, 7.86)}
 
 grid = {}
 for array, plan in PLANS.items():
