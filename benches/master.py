@@ -20,6 +20,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref ibias vss 10u
 rref ibias vss 10meg
+* pad and line of the bias pin, as in the core bench
+cpad ibias vss 1p
 {sd.code_drivers(vdd, code)}
 ven en 0 {vdd}
 xbias ibias en osc_en vbn vbn_m vcn vcp vcm vdd vss bias

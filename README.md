@@ -2,7 +2,7 @@
 
 faithcutoff is a fifth-order elliptic gm-C lowpass channel filter for the 2 MHz low-IF receiver of a wrist-worn chip, on IHP SG13G2 with 1.2 V sg13_lv devices. The passband edge is 2.55 MHz (the gain 0.3 dB below its 100 kHz value) and the passband ripple is below 0.3 dB. A master oscillator built from the same transconductor and capacitor-array cells is locked to a 16 MHz reference by a five-step frequency-locked successive approximation, and the 5-bit code it finds is applied to every capacitor array of the filter.
 
-The core (the master beside the first gyrator section, with their four capacitor arrays in common centroid) is drawn by one klayout.db script, is clean in DRC and LVS, and is simulated from its extraction in every bench that holds it. A real-number SystemVerilog model of ladder and master takes its parameters from block runs at each corner, and the tuning logic goes through the kit's stock OpenROAD flow.
+The core (the master beside the first gyrator section, with their four capacitor arrays in common centroid) is drawn by one klayout.db script from compact unit and amplifier leaves, with a switch beside every unit capacitor and the array nets on TopMetal straps. It is clean in DRC and LVS, its extraction is signed off in its own configuration, and every bench of the filter simulates that extraction with each bit's unit switches joined. A real-number SystemVerilog model of ladder and master takes its parameters from block runs at each corner, and the tuning logic goes through the kit's stock OpenROAD flow.
 
 The design carries the gm-C ladder of F. Beffa, "A Low-Power CMOS Bluetooth Transceiver" (ETH Zurich, 2003), section 6.7, from 1.8 V to 1.2 V. A degenerated pair's Gm sits near 1/R and a charge-pump loop filter has no headroom at 1.2 V, so tuning moves from Gm to binary MIM arrays and the tuning loop becomes digital. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics, timing, logic, layout and curves.
 
@@ -88,14 +88,14 @@ Each block is one hand-written SPICE subcircuit in cells/, and the logic is Syst
 | cap_array | cells/cap_array.spice | shunt array: floating and grounded fixed MIM, five grounded binary bits |
 | cap_series | cells/cap_series.spice | one side of the C2 or C4 coupling array, series switch at the node end |
 | core | cells/core.spice | master oscillator beside the L2 gyrator section with the C1 and C_L2 arrays, drawn |
-| cap_units | cells/core.spice | the core's arrays, equal unit MIM capacitors, one switch a bit and side |
-| ladder | cells/ladder.spice | 11 units, 7 arrays, 5 CMFB amplifiers, -6 dB passband gain |
+| cap_units | cells/core.spice | the core's arrays, equal unit MIM capacitors, a switch beside every unit |
+| ladder | cells/ladder.spice | 11 units, 7 arrays, 5 CMFB amplifiers, -6 dB passband gain, the drawn leaves' inner wiring on the undrawn units |
 | comparator | cells/comparator.spice | continuous-time comparator with about 6 mV of hysteresis |
 | bias | cells/bias.spice | cascoded PMOS mirror from the 10 uA input, bias lines, vcm |
 | tune_fsm | rtl/tune_fsm.sv | frequency-locked successive approximation, one 16 MHz clock domain |
 | faithcutoff | cells/faithcutoff.spice | top level, logic through d_cosim, code lines through sg13g2 buffers |
 | core layout | scripts/core_layout.py | klayout.db script with the kit's PCells, writes build/gds/core.gds |
-| simulated netlist | scripts/merge_fingers.py | the core's extraction with each device's fingers merged back into one instance |
+| simulated netlist | scripts/merge_fingers.py | the core's extraction with each device's fingers merged, couplings below 0.1 fF folded to ground, and for the filter's benches each bit's unit switches joined |
 | model | model/*.sv | real-number SystemVerilog model of the ladder and the master, node equations |
 | logic testbenches | tb/tb_tune_fsm.sv, tb/tb_reset.sv | self-checking state-machine bench, reset test |
 | logic flow | flow/ | stock OpenROAD flow settings and script for tune_fsm |
