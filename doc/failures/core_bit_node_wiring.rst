@@ -144,3 +144,18 @@ The ff MOS crossing with high R and C and 1.26 V misses the 0.3 dB row, as ss_co
 At fs MOS and at ff MOS with high R and C the code-0 gain crosses the edge line early (2.7832 and 2.2940 MHz), as at ss_cold, so their span misses 1.667.
 At ss MOS with low R and C the open bit nodes sit at 0.57 V after the settling, where their level is 0 V.
 Only code 22 of codes 21 to 23 reached an operating point there, by gmin stepping, and the span bench finds none at code 0, nor with the bit nodes and the floating wiring nets also left free.
+
+6 Compact leaves, local switches and a 0.1 dB prototype
+-------------------------------------------------------
+
+The leaves were drawn again as compact leaves (68.6 fF of inner wiring a unit against 204.5 fF), every unit capacitor got its own switch, and the array nets went on TopMetal straps.
+Every bit of every drawn array then steps 0.972 to 0.979 of its ideal step per unit (make array-steps), the same in every bit, where the open unit's switch junction leaves a residual common to all bits.
+
+Before the prototype was chosen, the extracted core of the two-tier leaves was run with the capacitors on the units' and amplifiers' inner nets taken out, as a stand-in for the compact leaves, at the code that the tuning logic finds on the master's block runs (ladder bench of make crossings).
+With the 0.2 dB prototype that gave 0.241 dB at ss_cold and 0.346 dB at ff MOS with low R and C, 70 C and 1.14 V, where the wiring's loss no longer holds the crossing.
+With a 0.1 dB prototype, scaled to 0.3 dB at 2.55 MHz, the same runs gave 0.153 and 0.230 dB, and 0.137 dB at ff MOS with high R and C, 70 C and 1.26 V and 0.116 dB at tt, with 45.7 to 47.4 dB at 5 MHz.
+The ladder and the core's C1 and C_L2 moved to the 0.1 dB prototype, and the core's fixed parts were trimmed again on the drawn core by the admittance of each section node at tt (C1 within 0.05 percent, C_L2 within 0.1 percent of the design) and by the master at code 14 (1.929 MHz against 1.928).
+
+On the final layout, before the straps on X2 and V3 were added, the ladder at its calibrated code gave 0.167 dB at ss_cold (code 6, edge 2.5329 MHz), 0.158 dB at ff MOS with low R and C, 70 C and 1.14 V (code 20, 2.5128 MHz) and 0.145 dB at ff MOS with high R and C, 70 C and 1.26 V (code 6, 2.4715 MHz), and the system bench at ss_cold gave 0.166 dB with the edge at 2.537 MHz.
+The span bench at ss_cold found Newton operating points at codes 0 and 31 and gave 1.8973 (2.9744 and 1.5677 MHz).
+The records of make crossings and the rows of the sign-off run named in the README give the figures of the final layout.
