@@ -48,8 +48,8 @@ faithcutoff carries the channel filter of F. Beffa, "A Low-Power CMOS Bluetooth 
      - the master cannot see the ladder's losses, so each unit needs a gain G r_out of 60 dB or more
    * - prototype
      - 0.3 dB ripple
-     - 0.2 dB ripple with the stopband edge of the 0.3 dB design, scaled to 0.3 dB at 2.55 MHz
-     - the 0.3 dB prototype's own minima sit on the limit and leave no margin for losses
+     - 0.1 dB ripple with the stopband edge of the 0.3 dB design, scaled to 0.3 dB at 2.55 MHz
+     - the 0.3 dB prototype's own minima sit on the limit, and the units' excess phase adds up to about 0.2 dB at the hot corners
    * - input
      - 10 dB amplifier ahead of the filter
      - one input unit, -6 dB passband gain
@@ -372,7 +372,7 @@ The logic's area is a 150 x 150 um block because the stock power ring needs a co
 9 Layout
 ========
 
-The core holds the master beside the first gyrator section (the L2 gyrator with the C1 and C_L2 arrays), because the tuning rests on their matching. It is drawn by one klayout.db script with the kit's PCells and explicit wires (``make layout``), clean in DRC with the kit's KLayout deck and in LVS with Magic and netgen, and extracted with capacitance only. Every bench that holds the core simulates that extraction. The table gives its figures.
+The core holds the master beside the first gyrator section (the L2 gyrator with the C1 and C_L2 arrays), because the tuning rests on their matching. It is drawn by one klayout.db script with the kit's PCells and explicit wires (``make layout``), clean in DRC with the kit's KLayout deck and in LVS with Magic and netgen, and extracted with capacitance only. The table gives its figures, from the extraction of the commit that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -381,17 +381,23 @@ The core holds the master beside the first gyrator section (the L2 gyrator with 
    * - Figure
      - Value
    * - size
-     - 1077.7 x 314.8 um
+     - 687.4 x 417.4 um
    * - DRC
      - no violation
    * - LVS
-     - 554 devices and 23 ports match
+     - 758 devices and 23 ports match
    * - extracted wiring
-     - 10.34 pF in 3,206 capacitors
+     - 14.69 pF in 5,694 capacitors
+   * - inner wiring of one unit, of one CMFB amplifier
+     - 68.6 fF and 9.3 fF
+   * - bit steps of the drawn arrays
+     - 0.972 to 0.979 of the ideal step per unit in every bit
+   * - series resistance of the array nets from their feeds, RC extraction
+     - 1.5 to 1.6 ohm a side (limits 4.9 to 7.1 ohm)
    * - devices simulated
-     - 176 transistors (674 fingers merged), 476 MIM units of which 124 are dummies
+     - 384 transistors (808 fingers merged) in the signed-off netlist, 176 with each bit's unit switches joined for the filter's benches
 
-The four arrays (C1, C_L2, C_A and C_B) are built of equal unit capacitors of each array's own size and placed point-symmetric about one centre in the column pattern c1 ca cl2 cb cb cl2 ca c1, inside a ring of dummy units tied to vss. The seven units and four CMFB amplifiers stand in two tiers of one row, master and section interleaved, with a dummy device at each end. The rest of the ladder, the bias, the comparator and the logic are not drawn yet.
+The four arrays (C1, C_L2, C_A and C_B) are built of equal unit capacitors of each array's own size and placed point-symmetric about one centre in the column pattern c1 ca cl2 cb cb cl2 ca c1, inside a ring of dummy units tied to vss. Every unit has its own switch beside it, and the array nets run on TopMetal straps fed from the grid's middle. The seven units and four CMFB amplifiers are compact leaves in one row, master and section interleaved, with a dummy device at each end. The rest of the ladder, the bias, the comparator and the logic are not drawn yet, and the undrawn units carry the drawn unit's inner wiring as estimated loads. On an RC extraction the section's nodes still see 65 to 125 ohm from the units' and the X2 lead's terminals, which raises the X2 node's loss at ss_cold from 0.18 to 0.73 uS, so the leaves' ports need wider risers before the whole filter is drawn.
 
 .. image:: core_layout.png
    :width: 100%

@@ -198,26 +198,31 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 
 ## 8 Layout
 
-The core is drawn by scripts/core_layout.py with the kit's PCells and explicit wires. The four arrays (C1, C_L2, C_A and C_B) are built of equal unit capacitors of each array's own size and are placed point-symmetric about one centre in the column pattern c1 ca cl2 cb cb cl2 ca c1, inside a ring of dummy units tied to vss. The seven units and four CMFB amplifiers stand in two tiers of one row, master and section interleaved, with a dummy device at each end. The extracted wiring of each array node, the wiring inside the units included, is taken off that array's fixed part, so the extracted master at code 14 lies within 0.1 percent of the schematic with estimated loads.
+The core is drawn by scripts/core_layout.py with the kit's PCells and explicit wires. The four arrays (C1, C_L2, C_A and C_B) are built of equal unit capacitors of each array's own size and are placed point-symmetric about one centre in the column pattern c1 ca cl2 cb cb cl2 ca c1, inside a ring of dummy units tied to vss. Every unit of a bit has its own switch in its grid slot, so a bit node is a Metal5 tab and one via stack, and the code lines run along the columns on Metal4. Each column carries a TopMetal2 strap per side over the switches, the straps land on TopMetal1 collectors fed from the middle of the grid, and the channel tracks of the array nets and of X2 and V3 are shunted by TopMetal1 straps. The seven units and four CMFB amplifiers stand in one row, master and section interleaved, with a dummy device at each end. Each unit is a compact leaf: each half-circuit one stack of rows, the input pair in common centroid with dummies at its ends, the degeneration as interleaved segments beside the pair sources, short Metal2 buses between rows and only the ports rising to the edge. The fixed part of each array is trimmed on the extraction, C1 and C_L2 by the admittance of their section nodes at tt and C_A and C_B by the master at code 14 (failure note on the ripple and span at ss_cold).
 
-The figures of the drawn core are listed below.
+The figures of the drawn core are listed below, from the extraction of commit 1b51726 (`make sim-netlist` and `signoff run signoff/core.toml`).
 
 | Figure | Value |
 |---|---|
-| size | 1077.7 x 314.8 um |
+| size | 687.4 x 417.4 um |
 | DRC (KLayout, the kit's deck) | no violation |
-| LVS (Magic and netgen) | 554 devices and 23 ports match |
-| wiring capacitance | 10.34 pF in 3,206 capacitors |
-| master at code 14, extracted (core row) | 1.928 MHz at tt, 1.552 at ss_hot, 2.414 at ff_cold (own limits 1.406 to 2.581) |
-| devices simulated | 176 transistors (674 fingers merged), 476 MIM units of which 124 are dummies |
+| LVS (Magic and netgen) | 758 devices and 23 ports match |
+| wiring capacitance | 14.69 pF in 5,694 capacitors |
+| inner wiring of one unit, of one CMFB amplifier (scripts/inner_wiring.py) | 68.6 fF and 9.3 fF (204.5 and 26.8 fF with the two-tier leaves), against an aim of 40 fF a unit |
+| leaves | unit 46.6 x 44.6 um, CMFB amplifier 29.4 x 21.6 um |
+| bit steps of the drawn arrays (make array-steps) | 0.972 to 0.979 of the ideal step per unit in every bit of every array |
+| series resistance of the array nets from their feeds, RC extraction (make rc-records) | 1.5 to 1.6 ohm a side against 4.9 to 7.1 ohm, 65 to 125 ohm from the units' and the lead's terminals |
+| devices simulated | signed off: 384 transistors (808 fingers merged), 338 MIM units, couplings below 0.1 fF folded to vss. Filter benches: 176 transistors, each bit's unit switches joined |
 
 ![core layout](doc/core_layout.png)
 
 ## 9 Notes on the simulations
 
-The ladder's operating point does not converge by gmin or source stepping from power-up. The system, noise, model and span benches settle each code by a 20 us power-up transient and solve the operating point by Newton from that state, the span bench never takes the transient fallback, the offset bench takes its figure from the settled transient, and the mismatch bench starts every analysis from a 20 us transient and checks that the master had stopped drifting. The sign-off run notes that transient as the fallback for the mismatch bench.
+The ladder's operating point does not converge by gmin or source stepping from power-up. The system, noise, model and span benches settle each code by a 20 us power-up transient and solve the operating point by Newton from that state, and with the local bit switches the AC runs of the system and span benches reach it by Newton at ss_cold too. The offset bench takes its figure from the settled transient, and the mismatch bench starts every analysis from a 20 us transient and checks that the master had stopped drifting. The core bench of signoff/core.toml still takes ngspice's transient fallback for its operating point, because the master is idle there until 1 us and its inner nodes and the open bit nodes are held only by leakage, and the sign-off run notes it.
 
 The calibration transient runs ngspice's default truncation tolerance for circuits with XSPICE devices. The clk pin carries no estimated wire capacitor, because in the calibration it reaches only the co-simulated logic, and a 20 fF load behind the 100 ohm source made every clock edge stiff (72,683 timepoints at tt against 43,920 without it). The clock has 4 ns edges. A calibration that stops with 'timestep too small' is repeated on a shifted time grid, and the system bench prints the number of attempts.
+
+The core is signed off in signoff/core.toml on its extraction with the fingers merged (384 transistors). Every bench of signoff/faithcutoff.toml simulates that netlist with each bit's unit switches and bit nodes also joined (176 transistors), because the unit switches double the calibration's time and the sign-off command takes a simulated netlist only where it matches the schematic unit by unit. `make merge-check` runs in CI after the extraction and compares the two in AC at codes 0, 14 and 31 for every drawn array, within 0.1 percent (failure note on the simulation time of the unit switches). Both netlists fold every coupling below 0.1 fF to vss on its two nets, which cut the core bench from 8.5 to 3.0 CPU minutes and moves the drawn arrays by at most 0.13 percent against Magic's netlist (failure note on the small couplings).
 
 The master's loop margins (its common-mode loops and a section unit's booster) are taken in copies of the schematic core, because the extracted core is one flat netlist with no instance to open. Every other master figure comes from the extracted core.
 
