@@ -235,11 +235,11 @@ Each block's shortest bench ran once at the crossings below, outside CI, on the 
      - 15 mV
      - fails, open
    * - ff MOS, low R and C, 70 C, 1.14 V
-     - ripple 0.455 dB at code 20, master node A 15.65 mV
+     - ripple 0.158 dB at the calibrated code 20 with the compact leaves and the 0.1 dB prototype (make crossings, extracted core), 0.455 dB before on the schematic. Master node A 15.65 mV before the bias change, not run again
      - 0.3 dB, 15 mV
-     - fails, open
+     - ripple holds, node A open
    * - ff MOS, high R and C, 70 C, 1.26 V
-     - unit 60.32 dB, ripple 0.251 dB
+     - unit 60.32 dB, ripple 0.145 dB at the calibrated code 6 with the compact leaves and the 0.1 dB prototype (make crossings, extracted core)
      - 60 dB, 0.3 dB
      - holds
    * - ff MOS, high R and C, 70 C, 1.14 V

@@ -23,7 +23,15 @@ The files are listed below.
 
 Tone levels are peak differential at the source, 2 kohm differential. The calibration record picks each draw's code with a reference of the tuning logic's search (count of 16 MHz cycles over 16 master periods, from 1, with a random first-edge phase), run on the master model's frequency per code, and `reference_search_agrees` says whether that reference gives the bench's code at the nominal master. A status column says met or missed against the 4 percent edge, the 25 percent span and the 0.05 percent step change, and a miss stays in the record.
 
-array_steps.csv does not come from the model. It was made from the extracted core with `make array-steps`, which joins each bit's unit switches with `scripts/merge_fingers.py --join-bits` and runs `scripts/array_steps.py`. Each array is driven on its own, differentially about 0.6 V, with its bit nodes free, every other net on a DC source and the code lines static. A bit's step is given per unit of the bit, so 1 is the ideal step, and the status is met where every bit lies within 0.1 of it and the joined netlist within 0.1 percent of Magic's.
+array_steps.csv does not come from the model. It was made from the extracted core with `make array-steps`, which runs `scripts/array_steps.py` on the signed-off netlist (every unit switch, fingers merged, couplings below 0.1 fF folded to vss) and on the same netlist with each bit's unit switches and bit nodes joined (`scripts/merge_fingers.py --join-bits`). Each array is driven on its own, differentially about 0.6 V, with its bit nodes free, every other net on a DC source and the code lines static. A bit's step is given per unit of the bit, so 1 is the ideal step, and the status is met where every bit lies within 0.1 of it and the joined netlist within 0.1 percent of the signed-off one.
+
+## Ladder at the hot crossings
+
+crossings.csv comes from transistors, the ladder with the extracted core, and was made with `make crossings`. At ss_cold and at the two hot crossings (ff MOS with low R and C at 70 C and 1.14 V, ff MOS with high R and C at 70 C and 1.26 V) the master runs at codes 0, 14 and 31, the tuning logic finds the code on the master model, and the ladder's AC at that code gives the edge, its error, the ripple and the attenuation at 5 MHz (benches/ladder_ac.py, benches/records.toml).
+
+## RC extraction
+
+series_resistance.csv and rc_core.csv come from the core extracted with wire resistance, made with `make rc-records`. series_resistance.csv gives each array net's effective series resistance (`scripts/series_resistance.py`, the Elmore sum over its capacitors at code 31) from its feed, from its best-placed node and from the worst device terminal, against 1/(1000 w C) at 3.2 MHz. rc_core.csv gives the section's admittances at ss_cold (benches/core_ac.py): C1 and C_L2 with the losses of V1 and X2, and the phases of two section units, at the code that the tuning logic finds on the master's block runs of the C-only netlist, on the C-only and on the RC netlist. The master is run on the C-only netlist only, because a 2.5 us master transient on the RC netlist did not finish in 30 minutes.
 
 ## Mismatch contributors
 
