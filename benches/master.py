@@ -3,6 +3,7 @@
 # Master frequency, amplitude, start-up and loop margins
 # ============================================================================
 import re
+import sys
 
 import measure
 import spicedeck as sd
@@ -11,6 +12,7 @@ CODES = (0, 14, 31)
 LOOP_CODES = (0, 31)
 STOP_US = 9
 ENABLE_US = 1
+STEPS_NS = (3, 2.5, 3.5)
 
 
 def supplies(vdd, code):
@@ -42,6 +44,17 @@ def core_line(name="core"):
 
 # ---------------------------------------------------------------- transient
 def run_code(header, netlist, folder, vdd, code):
+    """The master enabled at 1 us, repeated with another step limit where ngspice stops with 'timestep too small'."""
+    for attempt, step_ns in enumerate(STEPS_NS, 1):
+        try:
+            return run_code_once(header, netlist, folder, vdd, code, step_ns)
+        except sd.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(STEPS_NS):
+                raise
+            print(f"master{code}: timestep too small with a {step_ns} ns step limit, run again", file=sys.stderr)
+
+
+def run_code_once(header, netlist, folder, vdd, code, step_ns):
     body = f"""
 .include {header}
 .include {netlist}
@@ -50,7 +63,7 @@ vosc oscg 0 pwl(0 0 {ENABLE_US}u 0 {ENABLE_US}u 0 {ENABLE_US + 0.001}u {vdd})
 rosc oscg osc_en 100
 {core_line()}
 .save v(ap) v(an) v(vcm) v(xcore.bp) v(xcore.bn)
-.tran 1n {STOP_US}u 0 3n
+.tran 1n {STOP_US}u 0 {step_ns}n
 .control
 set num_threads=1
 set wr_singlescale

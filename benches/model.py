@@ -18,6 +18,7 @@ import system
 CODES = range(32)
 MASTER_CODES = (0, 14, 31)
 MASTER_RUN_US = 2.5
+MASTER_STEPS_NS = (5, 4, 6)
 MASTER_IC_MV = 160
 MASTER_START_MV = 20
 MASTER_PERIODS = 2
@@ -99,9 +100,14 @@ def last_periods(time, value, periods):
 
 
 def master_run(header, netlist, folder, vdd, code, start_mv):
-    """The master on the extracted core, started with start_mv across node A."""
+    """The master on the extracted core, started with start_mv across node A.
+
+    ngspice can stop with 'timestep too small' on a node far from the master, as it
+    did on the bias input at ff_cold. The run is then repeated with another step limit.
+    """
     half = start_mv / 2e3
-    body = f"""
+    for attempt, step_ns in enumerate(MASTER_STEPS_NS, 1):
+        body = f"""
 .include {header}
 .include {netlist}
 {master.supplies(vdd, code)}
@@ -109,7 +115,7 @@ vosc osc_en 0 {vdd}
 {master.core_line()}
 .ic v(ap)={vdd / 2 + half} v(an)={vdd / 2 - half} v(xcore.bp)={vdd / 2} v(xcore.bn)={vdd / 2}
 .save v(ap) v(an)
-.tran 5n {MASTER_RUN_US}u 0 5n
+.tran {step_ns}n {MASTER_RUN_US}u 0 {step_ns}n
 .control
 set num_threads=1
 set wr_singlescale
@@ -117,7 +123,13 @@ run
 wrdata master{code}.txt v(ap)-v(an)
 .endc
 """
-    text = sd.run(folder, f"master{code}", body)
+        try:
+            text = sd.run(folder, f"master{code}", body)
+            break
+        except sd.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(MASTER_STEPS_NS):
+                raise
+            print(f"master{code}: timestep too small with a {step_ns} ns step limit, run again", file=sys.stderr)
     if "Transient op" in text:
         raise sd.SimulationError(f"the operating point of master{code} needed the transient fallback")
     return measure.read_table(folder / f"master{code}.txt", 2)
