@@ -15,7 +15,7 @@ Features:
 - drawn and extracted core (the master beside the first gyrator section), clean in DRC and LVS
 - tuning logic in SystemVerilog, through the kit's stock OpenROAD flow on sg13g2_stdcell
 
-The figures of this datasheet come from one run of the project's CI on a clean clone of commit ae311b6, which runs every bench at the four sign-off corners. Each figure says whether it comes from a schematic, from the extracted core or from the model. Three rows are not met at ss_cold (passband ripple, tuning span and the master's node common mode) and are listed in section 6.
+The figures of this datasheet come from one run of the project's CI on a clean clone of commit cfcf808, which runs every bench at the four sign-off corners. Each figure says whether it comes from a schematic, from the extracted core or from the model. One own row is not met at ss_cold (the master's node common mode) and is listed in section 6. The curves of section 10 still come from the earlier core with the two-tier leaves and the 0.2 dB prototype.
 
 2 Changes from the 1.8 V design
 ===============================
@@ -176,62 +176,62 @@ The table below gives every row of the specification and the design's own rows, 
      - Source
    * - passband edge (0.3 dB below 100 kHz), code from the whole-circuit calibration, in AC
      - 2.448 to 2.652 MHz
-     - 2.503 and 2.594 MHz
-     - ff_cold, ss_hot
+     - 2.5042 and 2.5370 MHz
+     - ss_hot, ss_cold
      - extracted, system bench
    * - edge error against 2.55 MHz
      - +-4 %
-     - -1.84 %
-     - ff_cold
+     - -1.79 %
+     - ss_hot
      - extracted, system bench
    * - passband ripple, 100 kHz to the edge
      - 0.3 dB
-     - 0.330 dB (missed)
+     - 0.166 dB
      - ss_cold
      - extracted, system bench
    * - attenuation at 5 MHz from the 100 kHz gain
      - at least 30 dB
-     - 48.25 dB
-     - ss_hot
+     - 45.89 dB
+     - ff_cold
      - extracted, system bench
    * - passband gain at 100 kHz
      -
-     - -6.12 to -5.98 dB
+     - -6.11 to -5.98 dB
      - all
      - extracted, system bench
    * - HD3, 1 MHz tone, 100 mV peak differential
      - at most -40 dBc
-     - -50.35 dBc
+     - -50.61 dBc
      - ss_cold
      - extracted, system bench
    * - integrated output noise, 10 kHz to 2.55 MHz, 70 C, from .noise
      - at most 200 uVrms
-     - 109.8 uVrms
+     - 108.8 uVrms
      - ss_cold and ss_hot at 70 C
      - extracted, noise bench
    * - supply current after calibration, master and comparator off
      - at most 0.65 mA at tt
-     - 0.366 mA (0.320 to 0.393 over the corners)
+     - 0.367 mA (0.319 to 0.392 over the corners)
      - tt
      - extracted, system bench
    * - differential output offset, sigma of 30 fixed-seed samples
      - at most 6 mV
-     - 3.22 mV
+     - 2.41 mV
      - tt
      - extracted, offset bench
    * - master-to-section frequency ratio, sigma/mean of 30 fixed-seed samples
      - at most 1.0 % (stretch 0.5 %)
      - 0.64 % (stretch missed)
      - tt
-     - extracted, mismatch bench
+     - extracted with each bit's switches joined, mismatch bench
    * - tuning span, edge at code 0 over edge at code 31
      - at least 1.667
-     - 1.789, no value at ss_cold (missed)
-     - ff_cold, ss_cold
+     - 1.891
+     - ff_cold
      - extracted, span bench
    * - calibration time, ``start`` to ``done``
      - at most 70 us
-     - 54.59 us (49.78 at tt)
+     - 54.34 us (49.15 at tt)
      - ss_hot
      - extracted, system bench
    * - CMFB phase margin, lightest and heaviest node
@@ -241,7 +241,7 @@ The table below gives every row of the specification and the design's own rows, 
      - schematic, cmfb bench
    * - master start-up to 10 % of final amplitude
      - at most 3 us
-     - 1.39 us
+     - 0.94 us
      - ss_hot
      - extracted, master bench
    * - master common-mode loop phase margin
@@ -256,7 +256,7 @@ The table below gives every row of the specification and the design's own rows, 
      - schematic core, master bench
    * - master node common mode from vcm while oscillating
      - at most 15 mV
-     - 20.02 mV (missed)
+     - 17.80 mV (missed)
      - ss_cold
      - extracted, master bench
    * - unit DC gain G r_out, -10 and 70 C, 1.14 and 1.26 V
@@ -276,27 +276,23 @@ The table below gives every row of the specification and the design's own rows, 
      - schematic, comparator bench
    * - model edge against the transistor edge at the same code
      - +-3 %
-     - -0.94 %
-     - ss_hot
+     - -1.17 %
+     - ss_cold
      - model and extracted, model bench
    * - master frequency at codes 0, 14 and 31
      -
-     - 2.559, 1.928, 1.464 MHz at tt
+     - 2.698, 1.929, 1.434 MHz at tt
      - tt
      - extracted, master bench
    * - master amplitude, peak differential
      -
-     - 152 to 182 mV
+     - 158 to 187 mV
      - ff_cold, ss_hot
      - extracted, master bench
 
-The noise figures come from .noise in ngspice, which has no periodic noise analysis, with the master and comparator off. At ss_cold the system bench's AC and tone runs take ngspice's transient operating point, because Newton finds none there, so the ss_cold edge, ripple, attenuation and HD3 rest on that operating point.
+The noise figures come from .noise in ngspice, which has no periodic noise analysis, with the master and comparator off. Every AC, tone and noise run solves its operating point by Newton from a settled state, at ss_cold too.
 
-The three missed rows have the causes below, each recorded with its attempts.
-
-- The ripple at ss_cold, 0.330 dB, comes mostly from the wiring inside the drawn section units (about 0.09 dB) and the bit nodes of the drawn arrays (about 0.03 dB), against units and arrays of the rest of the ladder that are not drawn yet.
-- The tuning span at ss_cold has no figure, because Newton finds no operating point at code 0 while the master's inner nodes are held only by leakage. Its last figure, before the cascode gate line change, was 1.4827, because the ripple at code 0 crosses the 0.3 dB line at 2.35 MHz.
-- The master's node B sits 20.02 mV above vcm at ss_cold, the CMFB amplifier's own error there.
+The one missed row has the cause below, recorded with its attempts. The master's node B sits 17.80 mV above vcm at ss_cold, the CMFB amplifier's own error there. Four attempts failed, and the best, a fixed share drawn from a replica of one unit half, meets the row on the schematic core but its loop deck finds no operating point at ss MOS and -10 C.
 
 7 Power-up and calibration
 ==========================

@@ -25,57 +25,57 @@ After `en` rises the filter runs at the reset code 14. A rising `start` turns on
 
 ## 2 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ae311b6, that is `signoff run` of signoff/faithcutoff.toml and signoff/core.toml. Every bench that holds the core simulates its extraction (C only, fingers merged) and is marked extracted. The other benches run on the schematic with junction areas and estimated wire loads, and the model rows come from the real-number model. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit cfcf808, that is `signoff run` of signoff/core.toml and signoff/faithcutoff.toml. signoff/core.toml signs off the drawn core on its extraction (fingers merged, every unit switch). Every bench of signoff/faithcutoff.toml that holds the core simulates that extraction with each bit's unit switches joined, checked against it by `make merge-check` in the same run, and is marked extracted. The other benches run on the schematic with junction areas and estimated wire loads, the undrawn units carrying the drawn unit's inner wiring, and the model rows come from the real-number model. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -10 C, slow MOS, high R and C), ss_hot (1.14 V, 70 C) and ff_cold (1.26 V, -10 C, fast MOS, low R and C).
 
 The table gives each row's figure at every corner and the netlist it comes from.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| calibration code (system) | 0 to 31 | 12 | 5 | 2 | 26 | extracted core | done at every corner |
-| edge, MHz (system, AC at the code found) | 2.448 to 2.652 | 2.568 | 2.551 | 2.594 | 2.503 | extracted core | met |
-| edge error against 2.55 MHz, % (system) | printed | +0.72 | +0.04 | +1.72 | -1.84 | extracted core | within the 2 percent aim |
-| attenuation at 5 MHz, dB (system) | at least 30 | 48.93 | 48.39 | 48.25 | 49.76 | extracted core | met |
-| ripple, dB (system) | at most 0.3 | 0.251 | 0.330 | 0.281 | 0.226 | extracted core | missed at ss_cold, open (own row) |
-| HD3 at 1 MHz, 100 mV peak, dBc (system) | at most -40 | -52.38 | -50.35 | -52.52 | -51.93 | extracted core | met |
-| calibration time, us (system) | at most 70 | 49.78 | 52.59 | 54.59 | 48.71 | extracted core | met |
-| supply current after calibration, mA (system) | at most 0.65 at tt | 0.366 | 0.320 | 0.342 | 0.393 | extracted core | met |
-| output noise 10 kHz to 2.55 MHz at 70 C, uVrms (noise, from .noise) | at most 200 | 105.5 | 109.8 | 109.8 | 101.1 | extracted core | met |
-| tuning span, edge at code 0 over code 31 (span) | at least 1.667 | 1.820 | no value | 1.839 | 1.789 | extracted core | missed at ss_cold, open |
-| model edge against the transistor edge, % (model) | -3 to +3 | -0.15 | -0.68 | -0.94 | +0.67 | model and extracted core | met |
-| CMFB phase margin, worst of V1 and X2 at codes 0 and 31, deg (cmfb) | at least 60 | 67.3 | 68.1 | 69.9 | 65.1 | schematic | met |
-| master start-up, worst of codes 0, 14 and 31, us (master) | at most 3 | 0.87 | 1.33 | 1.39 | 0.61 | extracted core | met |
-| master common-mode loops, worst phase margin, deg (master) | at least 60 | 77.7 | 78.4 | 78.7 | 73.6 | schematic core | met (own row) |
+| calibration code (system) | 0 to 31 | 13 | 6 | 4 | 25 | extracted core | done at every corner |
+| edge, MHz (system, AC at the code found) | 2.448 to 2.652 | 2.5166 | 2.5370 | 2.5042 | 2.5223 | extracted core | met |
+| edge error against 2.55 MHz, % (system) | printed | -1.31 | -0.51 | -1.79 | -1.09 | extracted core | within the 2 percent aim |
+| attenuation at 5 MHz, dB (system) | at least 30 | 46.37 | 45.96 | 47.23 | 45.89 | extracted core | met |
+| ripple, dB (system) | at most 0.3 | 0.118 | 0.166 | 0.107 | 0.118 | extracted core | met (own row) |
+| HD3 at 1 MHz, 100 mV peak, dBc (system) | at most -40 | -52.50 | -50.61 | -53.40 | -51.26 | extracted core | met |
+| calibration time, us (system) | at most 70 | 49.15 | 51.71 | 54.34 | 48.78 | extracted core | met |
+| supply current after calibration, mA (system) | at most 0.65 at tt | 0.367 | 0.319 | 0.342 | 0.392 | extracted core | met |
+| output noise 10 kHz to 2.55 MHz at 70 C, uVrms (noise, from .noise) | at most 200 | 104.9 | 108.8 | 108.8 | 100.6 | extracted core | met |
+| tuning span, edge at code 0 over code 31 (span) | at least 1.667 | 1.902 | 1.900 | 1.909 | 1.891 | extracted core | met |
+| model edge against the transistor edge, % (model) | -3 to +3 | -0.31 | -1.17 | -1.06 | +0.54 | model and extracted core | met |
+| CMFB phase margin, worst of V1 and X2 at codes 0 and 31, deg (cmfb) | at least 60 | 67.3 | 68.1 | 69.9 | 65.2 | schematic | met |
+| master start-up, worst of codes 0, 14 and 31, us (master) | at most 3 | 0.76 | 0.91 | 0.94 | 0.61 | extracted core | met |
+| master common-mode loops, worst phase margin, deg (master) | at least 60 | 77.9 | 78.5 | 78.8 | 73.8 | schematic core | met (own row) |
 | booster loop phase margin, deg (master) | at least 60 | 70.8 | 71.3 | 71.9 | 69.6 | schematic core | met (own row) |
-| master node common mode from vcm, worst, mV (master) | at most 15 | 7.49 | 20.02 | 13.59 | 5.53 | extracted core | missed at ss_cold, open (own row) |
+| master node common mode from vcm, worst, mV (master) | at most 15 | 8.55 | 17.80 | 14.76 | 4.91 | extracted core | missed at ss_cold, open (own row) |
 | unit DC gain G r_out, dB (unit) | at least 60 | 66.9 | 68.1 | 64.3 | 68.5 | schematic | met (own row) |
 | unit DC gain at -10 and 70 C, 1.14 and 1.26 V, worst, dB (unit) | at least 60 | 63.1 | 64.3 | 64.3 | 60.2 | schematic | met (own row) |
 | vcm, V (bias) | 0.56 to 0.65 | 0.599 | 0.569 | 0.569 | 0.629 | schematic | met (own row) |
 | comparator duty, % (comparator) | 40 to 60 | 51.1 | 51.1 | 50.8 | 51.4 | schematic | met (own row) |
 
-The rows with mismatch are run at tt with 30 fixed-seed samples. The offset row gives a sigma of 3.22 mV against at most 6 mV, with the extracted core inside the ladder. The mismatch row gives a master-to-section sigma/mean of 0.64 percent against at most 1.0 percent, on the extracted core. The stretch goal of 0.5 percent is missed. The logic rows run once: the logic bench failed none of its 1,075 checks, the reset test left no output unknown on the RTL or the routed netlist, and the routed logic has no violation, 48.92 ns of setup slack at the slow corner and 0.093 ns of hold slack at the fast corner with a 5 percent derate. The sign-off command labels every row of this configuration 'on the schematic', because the blocks around the core are not drawn.
+The rows with mismatch are run at tt with 30 fixed-seed samples. The offset row gives a sigma of 2.41 mV against at most 6 mV, with the extracted core inside the ladder. The mismatch row gives a master-to-section sigma/mean of 0.64 percent against at most 1.0 percent, on the extracted core with each bit's switches joined. The stretch goal of 0.5 percent is missed. A separate 30-sample run of the same bench on the layout before the straps on X2 and V3 gave 0.85 percent, so the figure moves with the draws' order in the netlist by more than its limit's margin would suggest. The contributor table (make mismatch-contributors, 10 samples, on the core before the local switches) puts most of the spread in the master limiter's tail. The logic rows run once: the logic bench failed none of its 1,075 checks, the reset test left no output unknown on the RTL or the routed netlist, and the routed logic has no violation, 48.92 ns of setup slack at the slow corner and 0.093 ns of hold slack at the fast corner with a 5 percent derate. The sign-off command labels every row of this configuration 'on the schematic', because the blocks around the core are not drawn.
 
-At ss_cold Newton finds no operating point for the system and model benches' AC and tone runs at code 5, so those runs take ngspice's transient fallback and say so in their logs (failure note on the AC operating point of the ladder). Every other AC, tone and noise run solves its operating point by Newton from a settled state.
+The AC, tone and noise runs solve their operating point by Newton from a settled state at every corner, ss_cold included, and none takes ngspice's transient fallback.
 
 Further figures at tt, from the same run, are listed below.
 
 | Figure | Value | Bench | Netlist |
 |---|---|---|---|
 | unit G | 49.3 uS | model | schematic |
-| master frequency at codes 0, 14, 31 | 2.559, 1.928, 1.464 MHz | master | extracted core |
-| master amplitude at code 14 | 167 mV peak differential (152 to 182 over the corners) | master | extracted core |
+| master frequency at codes 0, 14, 31 | 2.698, 1.929, 1.434 MHz | master | extracted core |
+| master amplitude at code 14 | 173 mV peak differential (158 to 187 over the corners) | master | extracted core |
 | on-resistance of the largest shunt and series switch | 12.2 and 95.8 ohm (14.9 and 183.0 ohm at ss_hot) | span | schematic device |
-| calibration transient | 39,824 timepoints, 1 attempt (39,824 to 40,849 over the corners) | system | extracted core |
+| calibration transient | 39,900 timepoints, 1 attempt (39,900 to 41,336 over the corners) | system | extracted core |
 
 The planted faults are listed below with what catches them.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| msb_unit_size | bit 4 of the shunt array drawn with the unit capacitor of bit 0 | tuning_span, which already fails at ss_cold without it, so the faults check lists it as open |
-| l4_lead_length | the C_L4 lead resistors 5 um long for 0.5 um | model_edge, 26.8 to 28.8 percent at the four corners |
+| msb_unit_size | bit 4 of the shunt array drawn with the unit capacitor of bit 0 | not caught: with the 0.1 dB prototype the span rises to 2.22 to 2.24 under it, so the faults check lists it as open |
+| l4_lead_length | the C_L4 lead resistors 5 um long for 0.5 um | model_edge |
 | trims swapped (signoff/core.toml) | the trims of C1 and C_L2 swapped in the layout script | LVS of the core |
-| count_watchdog | the watchdog left out of the count state | logic_bench, 16 failed checks |
+| count_watchdog | the watchdog left out of the count state | logic_bench |
 
-The items still open are listed with their reasons in signoff/pending: the ripple and the tuning span at ss_cold with the drawn core, the span fault that waits on that row, the master node B common mode at ss_cold, and two crossed corners. The last line of the faithcutoff run is therefore SIGNOFF OPEN, and the core's is SIGNOFF PASS.
+The items still open are listed with their reasons in signoff/pending: the master node common mode at ss_cold, the span fault, the crossed corners of the master's common mode, the unit's inner wiring aim, the section nodes' terminal resistance on the RC extraction, the array steps in absolute LSB, the RC master run, the sizing for the mismatch stretch and a draw with other seeds, and the joined netlist as a tool item. The last line of the faithcutoff run is therefore SIGNOFF OPEN, and the core's is SIGNOFF PASS.
 
 ## 3 Blocks
 
@@ -125,14 +125,14 @@ The table gives the figures of the model bench at each corner in the CI run name
 
 | Corner | Code | Transistor edge, MHz | Model edge, MHz | edge_error_pct (limit +-3) | Model HD3, dBc | system.hd3_dbc, dBc |
 |---|---|---|---|---|---|---|
-| tt | 13 | 2.5210 | 2.5173 | -0.15 | -55.58 | -52.38 |
-| ss_cold | 5 | 2.5511 | 2.5338 | -0.68 | -53.92 | -50.35 |
-| ss_hot | 2 | 2.5938 | 2.5696 | -0.94 | -56.07 | -52.52 |
-| ff_cold | 26 | 2.5030 | 2.5197 | +0.67 | -54.58 | -51.93 |
+| tt | 13 | 2.5166 | 2.5089 | -0.31 | -55.26 | -52.50 |
+| ss_cold | 6 | 2.5370 | 2.5074 | -1.17 | -54.05 | -50.61 |
+| ss_hot | 4 | 2.5042 | 2.4776 | -1.06 | -56.60 | -53.40 |
+| ff_cold | 25 | 2.5223 | 2.5360 | +0.54 | -53.98 | -51.26 |
 
-The model's HD3 lies 2.7 to 3.6 dB below the transistor ladder's. The model holds no nonlinearity but the units' transfer curves. One bench run took 68.3 s of CPU time at tt in a separate run. The model's own edge moves by less than 0.05 percent when the step is halved (records, step_check.csv). The planted fault for the model (tests/faults/l4_lead_length.patch, the C_L4 lead resistors ten times too long) gave edge errors of 26.8 to 28.8 percent at the four corners in a faults check, and is caught by model_edge.
+The model's HD3 lies 2.7 to 3.4 dB below the transistor ladder's. The model holds no nonlinearity but the units' transfer curves. The model's own edge moved by less than 0.05 percent when the step was halved on the earlier core (records, step_check.csv). The planted fault for the model (tests/faults/l4_lead_length.patch, the C_L4 lead resistors ten times too long) is caught by model_edge in the faults check of the same run.
 
-The records (code sweep, two tones and calibration under master mismatch) are made by `make records` and are committed in doc/records with their own README.
+The records (code sweep, two tones and calibration under master mismatch) are made by `make records` and are committed in doc/records with their own README. The committed model records and the datasheet curves in doc/plots still come from the earlier core (two-tier leaves, 0.2 dB prototype). A `make records` run on this layout stopped at ff_cold on a master transient before the benches repeated such runs with another step limit, so the model records were not written again, and they stand on the open list with the plots.
 
 ## 5 Logic
 
@@ -182,7 +182,12 @@ The other targets are listed below.
 | Target | Action |
 |---|---|
 | make layout | draws the core into build/gds/core.gds |
-| make sim-netlist | extracts the core and merges its fingers for simulation |
+| make sim-netlist | extracts the core, merges its fingers and folds its small couplings (signed-off netlist), and joins each bit's unit switches (netlist of the filter's benches) |
+| make merge-check | compares the joined netlist with the signed-off one in AC at codes 0, 14 and 31, run by CI |
+| make array-steps | writes each drawn array's step per bit into doc/records/array_steps.csv |
+| make crossings | runs the ladder at its calibrated code at ss_cold and at both hot crossings into doc/records/crossings.csv |
+| make rc-records | extracts the core with wire resistance and writes the series resistance of the array nets and the section's admittances at ss_cold into doc/records |
+| make mismatch-contributors | runs the mismatch bench with one device group's mismatch at a time into doc/records/mismatch_contributors.csv |
 | make flow | runs the stock OpenROAD flow on tune_fsm into build/flow |
 | make test | runs the project's own tests (measurements, finger merge, model, logic readers, co-simulated logic) |
 | make signoff | runs `signoff run` on every configuration in signoff/ |
@@ -190,7 +195,7 @@ The other targets are listed below.
 | make plots | draws the datasheet curves into doc/plots from the last sign-off run and the records |
 | make layout-picture | draws doc/core_layout.png |
 
-CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, runs the flow, draws and extracts the core, and then runs `signoff run` on each configuration. One run of `.ci/run` on a clean clone of commit ae311b6 took 1,472 s of wall time on 8 cores and 142.1 minutes of CPU time, so a 2-core machine needs about 75 minutes. A second run, of commit 18612f1, gave the same figures in 1,500 s and 144.3 CPU minutes.
+CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, runs the flow, draws and extracts the core, runs `make merge-check`, and then runs `signoff run` on each configuration, printing the CPU minutes of each. One run of `.ci/run` on a clean clone of commit cfcf808 took 2,504 s of wall time on 8 cores and 236.6 minutes of CPU time (218.7 for signoff/faithcutoff.toml and 9.8 for signoff/core.toml), above the 150 CPU minutes that a 2-core machine finishes within 120 minutes, and the overrun stands on the open list. The earlier core took 142 to 159 CPU minutes.
 
 ## 7 Tools
 
@@ -226,5 +231,5 @@ The core is signed off in signoff/core.toml on its extraction with the fingers m
 
 The master's loop margins (its common-mode loops and a section unit's booster) are taken in copies of the schematic core, because the extracted core is one flat netlist with no instance to open. Every other master figure comes from the extracted core.
 
-The master settles at 150 to 185 mV peak differential over the corners. The target count of 131 comes from the extracted master at tt: its counts at codes 12, 13 and 14 are 128.19, 130.42 and 132.50, the ladder's edge crosses 2.55 MHz at code 12.5, and the target is the count there plus half a code step and half a count. Since the PMOS cascode gate line moved onto its weak diode the count at code 14 is 132.81, and the calibration at tt still lands at code 12 with the edge 0.72 percent high.
+The master settles at 157 to 187 mV peak differential over the corners. The target count of 131 came from the extracted master at tt, and the core's fixed parts are trimmed so that the master at code 14 stays at 1.929 MHz there (count 132.68). The calibration at tt lands at code 13 with the edge 1.31 percent low.
 
