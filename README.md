@@ -195,7 +195,7 @@ The other targets are listed below.
 | make plots | draws the datasheet curves into doc/plots from the last sign-off run and the records |
 | make layout-picture | draws doc/core_layout.png |
 
-CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, runs the flow, draws and extracts the core, runs `make merge-check`, and then runs `signoff run` on each configuration, printing the CPU minutes of each. One run of `.ci/run` on a clean clone of commit cfcf808 took 2,504 s of wall time on 8 cores and 236.6 minutes of CPU time (218.7 for signoff/faithcutoff.toml and 9.8 for signoff/core.toml), above the 150 CPU minutes that a 2-core machine finishes within 120 minutes, and the overrun stands on the open list. The earlier core took 142 to 159 CPU minutes in its clean-clone runs, but on this machine the first 4 us of its calibration transient at tt took 102 CPU seconds against 106 for the present design, so most of the rise comes from the machine.
+CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, runs the flow, draws and extracts the core, runs `make merge-check`, and then runs `signoff run` on each configuration, printing the CPU minutes of each. One run of `.ci/run` on a clean clone of commit cfcf808 took 2,504 s of wall time on 8 cores and 236.6 minutes of CPU time (218.7 for signoff/faithcutoff.toml and 11.6 for signoff/core.toml), above the 150 CPU minutes that a 2-core machine finishes within 120 minutes, and the overrun stands on the open list. The earlier core took 142 to 159 CPU minutes in its clean-clone runs, but on this machine the first 4 us of its calibration transient at tt took 102 CPU seconds against 106 for the present design, so most of the rise comes from the machine.
 
 ## 7 Tools
 
