@@ -160,7 +160,7 @@ The figures below come from the logic, reset and flow benches of the CI run name
 | Figure | Value | Bench |
 |---|---|---|
 | logic bench | 149 cases, 1,075 checks, 0 failed | logic |
-| code found on the master model at tt | 13 (model counts 99.87 at code 0 and 174.50 at code 31) | logic |
+| code found on the master model at tt | 13 (model counts 94.91 at code 0 and 178.50 at code 31) | logic |
 | output bits unknown or off the reset value | 0 on the RTL, 0 on the routed netlist | reset |
 | routing, DRC and antenna violations | 0 (detailed router, check_drc on the final layout, check_antennas) | flow |
 | worst setup slack, 5% derate | 48.916 ns at slow (1.08 V, 125 C) | flow |
