@@ -18,11 +18,7 @@ def master_and_code(header, netlist, folder, vdd):
     """
     given = os.environ.get("CORE_AC_CODE")
     if given is None:
-        path = folder / "master_params.txt"
-        parameters = model.master_parameters(header, netlist, folder, vdd, path)
-        code, done, _ = model.search(folder, path)
-        if not done:
-            raise sd.SimulationError("the search on the master model did not finish")
+        parameters, code = model.calibrated_code(header, netlist, folder, vdd)
         return {"master14_mhz": f"{parameters['master_freq_hz_14'] / 1e6:.4f}",
                 "master14_mv": f"{parameters['master_amp_v_14'] * 1e3:.1f}"}, code
     if not given.isdigit() or int(given) > 31:
@@ -48,8 +44,7 @@ def bench():
     for name, value in figures.items():
         if value != "not run":
             yield f"{name} = {value}"
-    # one row for the records
-    (folder / "core_ac.csv").write_text("corner," + ",".join(figures) + "\n" + f"{corner}," + ",".join(figures.values()) + "\n")
+    model.write_record(folder, "core_ac", corner, figures)
 
 
 if __name__ == "__main__":

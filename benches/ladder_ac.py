@@ -10,11 +10,7 @@ import system
 
 def bench():
     header, netlist, folder, vdd, corner = sd.environment()
-    path = folder / "master_params.txt"
-    model.master_parameters(header, netlist, folder, vdd, path)
-    code, done, _ = model.search(folder, path)
-    if not done:
-        raise sd.SimulationError("the search on the master model did not finish")
+    _, code = model.calibrated_code(header, netlist, folder, vdd)
     settled = system.settle(header, netlist, folder, vdd, code)
     freq, gain, _ = system.response(header, netlist, folder, vdd, code, settled=settled, fallback=False)
     edge = measure.edge(freq, gain)
@@ -23,8 +19,7 @@ def bench():
                "atten_5mhz_db": f"{measure.attenuation(freq, gain, 5e6):.2f}"}
     for name, value in figures.items():
         yield f"{name} = {value}"
-    # one row for the records
-    (folder / "ladder_ac.csv").write_text("corner," + ",".join(figures) + "\n" + f"{corner}," + ",".join(figures.values()) + "\n")
+    model.write_record(folder, "ladder_ac", corner, figures)
 
 
 if __name__ == "__main__":

@@ -520,6 +520,21 @@ def search(folder, parameters):
     return int(sd.value(done.stdout, "code")), int(sd.value(done.stdout, "done")), sd.value(done.stdout, "cal_us")
 
 
+def calibrated_code(header, netlist, folder, vdd):
+    """The master's block runs and the code that the tuning logic finds on them."""
+    path = folder / "master_params.txt"
+    parameters = master_parameters(header, netlist, folder, vdd, path)
+    code, done, _ = search(folder, path)
+    if not done:
+        raise sd.SimulationError("the search on the master model did not finish")
+    return parameters, code
+
+
+def write_record(folder, name, corner, figures):
+    """One row of figures for the records, with its header line."""
+    (folder / f"{name}.csv").write_text("corner," + ",".join(figures) + "\n" + f"{corner}," + ",".join(figures.values()) + "\n")
+
+
 def model_parameters(header, netlist, folder, vdd):
     """Every block run of the model at this corner, written to one parameter file."""
     parameters = master_parameters(header, netlist, folder, vdd)

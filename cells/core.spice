@@ -12,7 +12,7 @@
 * extraction of the drawn core gives each node (differential equivalent),
 * and the share of the units' inner wiring that the extracted master and
 * section frequencies still showed, about 2 percent each.
-.param par1=0.482p par2=0.511p para=0.722p parb=0.481p
+.param par1=0.573p par2=0.636p para=0.771p parb=0.702p
 
 * ---------------------------------------------------------------- L2 section
 xg12 v1p v1n x2p x2n vcmfb2 vbn vcn vcp vdd vss gm
