@@ -11,7 +11,7 @@ Features:
 
 - doubly terminated elliptic ladder of eleven 50 uS transconductors and seven 5-bit MIM capacitor arrays
 - master-slave tuning by capacitance, resolved in about 50 us after a rising ``start``
-- 0.37 mA from 1.2 V after calibration, with the master and the comparator off
+- 0.37 mA from 1.2 V after calibration, with the master and the comparator off (analog blocks and code buffers, without the tuning logic, whose clock keeps running after ``done``)
 - drawn and extracted core (the master beside the first gyrator section), clean in DRC and LVS
 - tuning logic in SystemVerilog, through the kit's stock OpenROAD flow on sg13g2_stdcell
 
@@ -41,7 +41,7 @@ faithcutoff carries the channel filter of F. Beffa, "A Low-Power CMOS Bluetooth 
    * - tuning loop
      - analog PLL around a 6.5 MHz replica VCO
      - digital frequency-locked successive approximation around a master near 2 MHz
-     - a charge-pump loop filter has no headroom at 1.2 V, and a held code needs no loop after calibration
+     - a charge-pump loop filter has no headroom at 1.2 V, and a held code needs no loop between calibrations
    * - unit
      - MOS-linearised pair, uncascoded, 140 uS
      - rppd-degenerated NMOS pair with regulated NMOS cascodes and cascoded PMOS loads, 50 uS
@@ -174,7 +174,7 @@ The table below gives every row of the specification and the design's own rows, 
      - Worst
      - Corner
      - Source
-   * - passband edge (0.3 dB below 100 kHz), code from the whole-circuit calibration, in AC
+   * - passband edge (0.3 dB below 100 kHz), code from the whole-circuit calibration at the same corner, in AC
      - 2.448 to 2.652 MHz
      - 2.5042 and 2.5370 MHz
      - ss_hot, ss_cold
@@ -211,7 +211,7 @@ The table below gives every row of the specification and the design's own rows, 
      - extracted, noise bench
    * - supply current after calibration, master and comparator off
      - at most 0.65 mA at tt
-     - 0.367 mA (0.319 to 0.392 over the corners)
+     - 0.367 mA (0.319 to 0.392 over the corners), analog blocks and code buffers, without the tuning logic, whose clock keeps running after ``done``
      - tt
      - extracted, system bench
    * - differential output offset, sigma of 30 fixed-seed samples
@@ -297,7 +297,7 @@ The one missed row has the cause below, recorded with its attempts. The master's
 7 Power-up and calibration
 ==========================
 
-The filter runs at the reset code 14 as soon as ``en`` is high. A rising ``start`` turns on the master and the comparator and starts the search, and ``done`` rises when the code is held. The master and the comparator are then off, and the held code stays until ``en`` falls or ``start`` rises again. ``en`` low resets the logic and turns off every current.
+The filter runs at the reset code 14 as soon as ``en`` is high. A rising ``start`` turns on the master and the comparator and starts the search, and ``done`` rises when the code is held. The master and the comparator are then off, and the held code stays until ``en`` falls or ``start`` rises again. The code is found for the supply and temperature of that calibration. With the code held, a change of temperature across the operating range moves the edge out of its +-4 percent band, so ``start`` must be raised again after the temperature or the supply has changed. ``en`` low resets the logic and turns off every current.
 
 The calibration takes the steps below, counted in cycles of the 16 MHz clock. A trial takes 18 master periods, about 9 us at code 14.
 

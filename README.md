@@ -21,7 +21,7 @@ The ladder, the master and the logic are connected as shown below.
  ibias 10 uA -->[ bias: cascoded PMOS mirror, bias lines, vcm = vdd/2 ]--> every tail
 ```
 
-After `en` rises the filter runs at the reset code 14. A rising `start` turns on the master and the comparator, waits 64 clock cycles, and resolves the code from bit 4 down. Each trial skips 2 oscillator periods and counts 16 MHz cycles over the next 16. A bit is kept while the count is below the target of 131, because the master is still fast. After bit 0 `done` rises and `osc_en` falls, which turns off the master and the comparator. A watchdog of 320 cycles per trial returns the code to 14 and keeps `done` low.
+After `en` rises the filter runs at the reset code 14. A rising `start` turns on the master and the comparator, waits 64 clock cycles, and resolves the code from bit 4 down. Each trial skips 2 oscillator periods and counts 16 MHz cycles over the next 16. A bit is kept while the count is below the target of 131, because the master is still fast. After bit 0 `done` rises and `osc_en` falls, which turns off the master and the comparator. The code is found for the supply and temperature of that calibration. With the code held, a change of temperature across the operating range moves the edge out of its +-4 percent band, so `start` must be raised again after the temperature or the supply has changed. A watchdog of 320 cycles per trial returns the code to 14 and keeps `done` low.
 
 ## 2 Results
 
@@ -38,7 +38,7 @@ The table gives each row's figure at every corner and the netlist it comes from.
 | ripple, dB (system) | at most 0.3 | 0.118 | 0.166 | 0.107 | 0.118 | extracted core | met (own row) |
 | HD3 at 1 MHz, 100 mV peak, dBc (system) | at most -40 | -52.50 | -50.61 | -53.40 | -51.26 | extracted core | met |
 | calibration time, us (system) | at most 70 | 49.15 | 51.71 | 54.34 | 48.78 | extracted core | met |
-| supply current after calibration, mA (system) | at most 0.65 at tt | 0.367 | 0.319 | 0.342 | 0.392 | extracted core | met |
+| supply current after calibration, analog blocks and code buffers, without the tuning logic, whose clock keeps running after `done`, mA (system) | at most 0.65 at tt | 0.367 | 0.319 | 0.342 | 0.392 | extracted core | met |
 | output noise 10 kHz to 2.55 MHz at 70 C, uVrms (noise, from .noise) | at most 200 | 104.9 | 108.8 | 108.8 | 100.6 | extracted core | met |
 | tuning span, edge at code 0 over code 31 (span) | at least 1.667 | 1.902 | 1.900 | 1.909 | 1.891 | extracted core | met |
 | model edge against the transistor edge, % (model) | -3 to +3 | -0.31 | -1.17 | -1.06 | +0.54 | model and extracted core | met |
